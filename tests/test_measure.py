@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from dabtrim import CARRIER_PERIOD
+from dabtrim.measure import fundamental, integral, pairs_per_period, period_average
+from dabtrim.waveform import MeasureError
+
+PERIOD = CARRIER_PERIOD
+
+
+def pwm(duty, periods, offset=0.0, points=400):
+    """A 0/1 PWM wave at the carrier, with sharp 1 ns edges."""
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    phase = (time / PERIOD + offset) % 1
+    return time, (phase < duty).astype(float)
+
+
+def test_integral_of_ramp():
+    time = np.linspace(0, 2, 11)
+    assert integral(time, time, 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_average_of_pwm_duty():
+    time, wave = pwm(0.75, 30)
+    assert period_average(time, wave, 2 * PERIOD, 26) == pytest.approx(0.75, abs=2e-3)
+
+
+def test_average_removes_beat_at_0384_of_carrier():
+    # A ripple at 0.384 fc moves a 16- or 17-period average but hardly a 13-period one.
+    time = np.linspace(0, 60 * PERIOD, 200001)
+    ripple = 0.5e-3 + 1e-3 * np.sin(2 * np.pi * 0.384 / PERIOD * time + 0.3)
+    assert period_average(time, ripple, 0, 13) == pytest.approx(0.5e-3, abs=1e-6)
+    assert period_average(time, ripple, 0, 39) == pytest.approx(0.5e-3, abs=1e-6)
+    for periods in (16, 17):
+        other = period_average(time, ripple, 0, periods, multiple=1)
+        assert abs(other - 0.5e-3) > 1e-5
+
+
+def test_average_needs_multiple_of_13():
+    time, wave = pwm(0.5, 30)
+    with pytest.raises(MeasureError):
+        period_average(time, wave, 0, 16)
+
+
+def test_average_window_outside_run_fails():
+    time, wave = pwm(0.5, 20)
+    with pytest.raises(MeasureError):
+        period_average(time, wave, 10 * PERIOD, 13)
+
+
+def test_average_rejects_nan():
+    time, wave = pwm(0.5, 30)
+    wave[50] = np.nan
+    with pytest.raises(MeasureError):
+        period_average(time, wave, 0, 13)
+
+
+def test_one_pair_per_period():
+    time, wave = pwm(0.95, 12, offset=0.3)
+    assert pairs_per_period(time, wave, 0.5, 1 * PERIOD, 10) == (1, 1)
+
+
+def test_dropped_pulse_gives_zero():
+    time, wave = pwm(0.95, 12, offset=0.3)
+    gap = (time > 4.4 * PERIOD) & (time < 5.9 * PERIOD)
+    wave[gap] = 1.0
+    assert pairs_per_period(time, wave, 0.5, 1 * PERIOD, 10) == (0, 1)
+
+
+def test_double_pulse_gives_two():
+    time, wave = pwm(0.5, 12, offset=0.1)
+    extra = (time > 3.3 * PERIOD) & (time < 3.35 * PERIOD)
+    wave[extra] = 1 - wave[extra]
+    least, most = pairs_per_period(time, wave, 0.5, 1 * PERIOD, 10)
+    assert (least, most) == (1, 2)
+
+
+def test_pairs_window_outside_run_fails():
+    time, wave = pwm(0.5, 5)
+    with pytest.raises(MeasureError):
+        pairs_per_period(time, wave, 0.5, 0, 10)
+
+
+def test_fundamental_amplitude_and_sign():
+    frequency = 5e3
+    time = np.linspace(0, 2 / frequency, 40001)
+    wave = 0.45 * np.sin(2 * np.pi * frequency * time) + 0.05 * np.sin(6 * np.pi * frequency * time) + 0.1
+    amplitude, phase = fundamental(time, wave, frequency, 0.5 / frequency)
+    assert amplitude == pytest.approx(0.45, rel=1e-4)
+    assert np.cos(phase + np.pi * 0.5 * 2) == pytest.approx(-1, abs=1e-3)
+    inverted, inverted_phase = fundamental(time, -wave, frequency, 0.5 / frequency)
+    assert inverted == pytest.approx(0.45, rel=1e-4)
+    assert np.cos(inverted_phase - phase) == pytest.approx(-1, abs=1e-3)
+
+
+def test_fundamental_of_pwm_stream():
+    # A PWM whose duty follows a sine: the fundamental of the 0/1 wave is half the duty swing.
+    frequency = 5e3
+    time = np.linspace(0, 1 / frequency, 2_000_001)
+    duty = 0.5 + 0.25 * np.sin(2 * np.pi * frequency * time)
+    wave = ((time / PERIOD) % 1 < duty).astype(float)
+    amplitude, _ = fundamental(time, wave, frequency, 0)
+    assert amplitude == pytest.approx(0.25, rel=5e-3)
+
+
+def test_fundamental_window_outside_fails():
+    time = np.linspace(0, 1e-4, 100)
+    with pytest.raises(MeasureError):
+        fundamental(time, np.sin(time), 5e3, 0)
