@@ -1,0 +1,16 @@
+dabtrim dc: bridge average at densities 0.25 and 0.75
+.include full_loop.inc
+.include trim_pins.inc
+.include ../build/streams/dc.inc
+
+vsupply supply 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outm)
+tran 1n 124u
+let bridge = v(outp) - v(outm)
+wrdata dc.dat bridge
+.endc
+.end

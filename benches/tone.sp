@@ -1,0 +1,16 @@
+dabtrim tone: 5 kHz at -6 dBFS through the whole macro, from a supply ramp
+.include full_loop.inc
+.include trim_pins.inc
+.include ../build/streams/tone.inc
+
+vsupply supply 0 PWL(0 0 10u {vdd})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outm)
+tran 1n 241u
+let bridge = v(outp) - v(outm)
+wrdata tone.dat bridge
+.endc
+.end

@@ -1,0 +1,125 @@
+"""Streams and figures of the whole-macro benches.
+
+    python3 -m dabtrim.fullloop streams FOLDER      write every bench's stream
+    python3 -m dabtrim.fullloop BENCH               figures from $SIGNOFF_DIR/BENCH.dat
+
+BENCH is dc, idle, power, fullscale or tone. Each bench's stream, run length
+and averaging windows are set here together, so a deck's .tran only has to
+cover the last window; a window outside the run fails.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import CARRIER_PERIOD
+from .measure import fundamental, pairs_per_period, period_average
+from .stream import modulate, pwl_points, schedule, write_source
+from .waveform import MeasureError, print_figure, read_table
+
+SEED = 1
+US = 1e-6
+
+# Density segments (start, density) and windows (start, carrier periods).
+DC = {"segments": [(0, 0.25), (62 * US, 0.75)], "stop": 124 * US, "windows": [(20 * US, 26), (82 * US, 26)]}
+POWER = {"segments": [(0, 0.798)], "stop": 62 * US, "window": (40 * US, 13)}
+IDLE = {"window": (40 * US, 13)}
+FULLSCALE = {"segments": [(0, 0.95)], "stop": 42 * US, "window": (20 * US, 13)}
+TONE = {"frequency": 5e3, "amplitude": 0.5, "stop": 241 * US, "window": 40 * US}
+
+STREAMS = {"dc": DC, "power": POWER, "fullscale": FULLSCALE}
+
+
+def write_streams(folder, seed=SEED):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, plan in STREAMS.items():
+        bits = modulate(schedule(plan["stop"], plan["segments"]), seed)
+        write_source(folder / f"{name}.inc", "vdinbits", "dinbits", pwl_points(bits))
+    bits = modulate(schedule(TONE["stop"], sine=(TONE["frequency"], TONE["amplitude"], 0)), seed)
+    write_source(folder / "tone.inc", "vdinbits", "dinbits", pwl_points(bits))
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def dc_figures(table, reference):
+    (low_start, low_periods), (high_start, high_periods) = DC["windows"]
+    low = period_average(table["scale"], table["bridge"], low_start, low_periods)
+    high = period_average(table["scale"], table["bridge"], high_start, high_periods)
+    (_, low_density), (_, high_density) = DC["segments"]
+    ideal = reference * 2 * (high_density - low_density)
+    return {"bridge_low_v": low, "bridge_high_v": high, "offset_mv": (low + high) / 2 * 1e3,
+            "gain_error_pct": abs((high - low) / ideal - 1) * 100}
+
+
+def power_figures(table):
+    start, periods = POWER["window"]
+    supply = period_average(table["scale"], table["supply_w"], start, periods)
+    load = period_average(table["scale"], table["load_w"], start, periods)
+    if supply <= 0:
+        raise MeasureError(f"the supply delivers {supply * 1e3:.4g} mW")
+    return {"load_mw": load * 1e3, "supply_mw": supply * 1e3, "efficiency_pct": load / supply * 100}
+
+
+def idle_figures(table):
+    start, periods = IDLE["window"]
+    return {"supply_ua": period_average(table["scale"], table["supply_a"], start, periods) * 1e6}
+
+
+def fullscale_figures(table, supply):
+    start, periods = FULLSCALE["window"]
+    figures = {}
+    for name, column in (("a", "compa"), ("b", "compb")):
+        figures[name] = pairs_per_period(table["scale"], table[column], supply / 2, start, periods)
+    return figures
+
+
+def tone_figures(table, reference):
+    amplitude, _ = fundamental(table["scale"], table["bridge"], TONE["frequency"], TONE["window"])
+    ideal = TONE["amplitude"] * reference
+    return {"amplitude_v": amplitude, "amplitude_error_pct": abs(amplitude / ideal - 1) * 100}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("bench", choices=["streams", "dc", "idle", "power", "fullscale", "tone"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    if args.bench == "streams":
+        write_streams(args.folder)
+        return 0
+
+    path = Path(args.folder) / f"{args.bench}.dat"
+    if args.bench == "dc":
+        figures = dc_figures(read_table(path, ["bridge"]), environment("vref"))
+    elif args.bench == "power":
+        figures = power_figures(read_table(path, ["supply_w", "load_w"]))
+    elif args.bench == "idle":
+        figures = idle_figures(read_table(path, ["supply_a"]))
+    elif args.bench == "tone":
+        figures = tone_figures(read_table(path, ["bridge"]), environment("vref"))
+    else:
+        counts = fullscale_figures(read_table(path, ["compa", "compb"]), environment("vdd"))
+        # Both outputs are judged, each by its least and its most.
+        for name in ("a", "b"):
+            least, most = counts[name]
+            print_figure("pairs_per_period", least)
+            print_figure("pairs_per_period", most)
+        return 0
+    for name, value in figures.items():
+        print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,167 @@
+"""Trim bench: one mismatch sample, trimmed at 27 C and 1.2 V, then held over supply and temperature.
+
+    python3 -m dabtrim.trim
+
+Runs from signoff as a command bench. All four transients run in one ngspice
+process, driven through its pipe mode, so they share one mismatch draw: the
+first steps TRIM from 16 to 48 for the offset and the DAC step, the search
+picks the code by the trim engine's rule, the second measures that code, and
+the last two step the supply from 1.1 to 1.32 V at 0 C and at 70 C.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .measure import period_average
+from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
+from .waveform import MeasureError, print_figure, read_table
+
+US = 1e-6
+ROOT = Path(__file__).resolve().parents[1]
+
+TRIM_SUPPLY, TRIM_TEMP = 1.2, 27.0
+HELD = [(0.0, 1.1, 1.32), (70.0, 1.1, 1.32)]
+
+SETTLE = 20 * US
+PERIODS = 13
+WINDOW = PERIODS * 1.6 * US
+SWITCH = SETTLE + WINDOW + 0.2 * US
+SECOND = SWITCH + 15 * US
+STOP = SECOND + WINDOW + 0.2 * US
+SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector", re.I | re.M)
+
+
+def bit_points(code, later=None, at=SWITCH):
+    """PWL lists (0 or 1) for TRIM5..TRIM0, with an optional change of code at a time."""
+    lists = []
+    for bit in reversed(range(6)):
+        first = code >> bit & 1
+        second = first if later is None else later >> bit & 1
+        lists.append(f"0 {first} {at:.6e} {first} {at + 1e-9:.6e} {second} 1 {second}")
+    return lists
+
+
+def supply_points(first, second=None, at=SWITCH):
+    second = first if second is None else second
+    return f"0 {first} {at:.6e} {first} {at + 1 * US:.6e} {second} 1 {second}"
+
+
+def deck(header, netlist):
+    """The circuit: the whole macro on its harness, idle stream, trim pins from alterable PWL sources."""
+    lines = ["dabtrim trim sample", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT / "cells" / "dabtrim.spice"}"', f'.include "{ROOT / "benches" / "full_loop.inc"}"',
+             f"vsupply supply 0 PWL({supply_points(TRIM_SUPPLY)})",
+             "vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)"]
+    for bit, points in zip(reversed(range(6)), bit_points(32)):
+        lines += [f"vtrimbit{bit} trimbit{bit} 0 PWL({points})", f"btrim{bit} trim{bit}_s 0 v=v(trimbit{bit})*v(supply)",
+                  f"rtrim{bit} trim{bit}_s TRIM{bit} 100"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+class Simulator:
+    """ngspice in pipe mode; every command batch ends on a marker line."""
+
+    def __init__(self, folder, deck_path):
+        self.folder = folder
+        self.log = open(folder / "trim.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.batch = 0
+
+    def run(self, commands):
+        self.batch += 1
+        marker = f"batch_{self.batch}_done"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        else:
+            raise MeasureError(f"ngspice stopped during batch {self.batch}; see trim.log")
+        output = "".join(text)
+        if found := ERRORS.search(output):
+            raise MeasureError(f"ngspice: {found.group(0).strip()} in batch {self.batch}; see trim.log")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+def alter_code(code, later=None):
+    return [f"alter @vtrimbit{bit}[pwl] = [ {points} ]" for bit, points in zip(reversed(range(6)), bit_points(code, later))]
+
+
+def transient(simulator, name, stop, temperature, supply, second_supply=None):
+    simulator.run([f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]",
+                   "save v(outp) v(outm)", f"tran 1n {stop:.6e}", "let bridge = v(outp) - v(outm)",
+                   f"wrdata {name}.dat bridge"])
+    table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
+    offsets = [period_average(table["scale"], table["bridge"], SETTLE, PERIODS)]
+    if second_supply is not None or stop == STOP:
+        offsets.append(period_average(table["scale"], table["bridge"], SECOND, PERIODS))
+    return offsets
+
+
+def trim_sample(folder, header, netlist):
+    folder = Path(folder)
+    (folder / "trim.sp").write_text(deck(header, netlist))
+    simulator = Simulator(folder, folder / "trim.sp")
+    try:
+        simulator.run(["set wr_singlescale", "set wr_vecnames"])
+
+        # offset and DAC step at 27 C, 1.2 V
+        simulator.run(alter_code(LOW_CODE, HIGH_CODE))
+        low, high = transient(simulator, "step", STOP, TRIM_TEMP, TRIM_SUPPLY)
+        offset_at, step = linear_offset(low, high)
+        code = search(offset_at, TRIM_SUPPLY)
+
+        # the chosen code, then held over supply and temperature
+        simulator.run(alter_code(code))
+        trimmed = transient(simulator, "trimmed", SINGLE_STOP, TRIM_TEMP, TRIM_SUPPLY)
+        held = []
+        for temperature, first, second in HELD:
+            held += transient(simulator, f"held_{temperature:g}c", STOP, temperature, first, second)
+    finally:
+        simulator.close()
+
+    untrimmed = offset_at(32)
+    return {"untrimmed": untrimmed, "step": step, "code": code, "count": count(offset_at(code), TRIM_SUPPLY),
+            "offsets": trimmed + held}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    result = trim_sample(folder, header, netlist)
+    print_figure("untrimmed_mv", abs(result["untrimmed"]) * 1e3)
+    print_figure("untrimmed_signed_mv", result["untrimmed"] * 1e3)
+    print_figure("step_mv", result["step"] * 1e3)
+    print_figure("code", result["code"])
+    conditions = ["27C_1.2V", "0C_1.1V", "0C_1.32V", "70C_1.1V", "70C_1.32V"]
+    for condition, offset in zip(conditions, result["offsets"]):
+        print(f"# {condition}: {offset * 1e3:+.3f} mV")
+        print_figure("offset_mv", abs(offset) * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

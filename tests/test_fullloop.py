@@ -1,0 +1,84 @@
+import numpy as np
+import pytest
+
+from dabtrim import CARRIER_PERIOD
+from dabtrim.fullloop import DC, FULLSCALE, TONE, dc_figures, fullscale_figures, main, power_figures, tone_figures, write_streams
+from dabtrim.waveform import MeasureError
+
+
+def bridge_wave(stop, levels, supply=1.2, edge=1e-9):
+    """Bridge difference +-supply with exact 1 ns edges and a duty that gives each segment's average."""
+    points = []
+    for period in range(int(stop / CARRIER_PERIOD) + 2):
+        start = period * CARRIER_PERIOD
+        level = [value for begin, value in levels if begin <= start + 1e-12][-1]
+        duty = (level / supply + 1) / 2
+        fall = start + duty * CARRIER_PERIOD
+        points += [(start, -supply), (start + edge, supply), (fall, supply), (fall + edge, -supply)]
+    time, wave = np.array(points).T
+    return time, wave
+
+
+def test_dc_gain_error_from_averages():
+    (_, low_density), (switch, high_density) = DC["segments"]
+    # Ideal -0.45 and +0.45 V with a gain 2% high and a 3 mV offset.
+    time, wave = bridge_wave(DC["stop"], [(0, -0.459 + 0.003), (switch, 0.459 + 0.003)])
+    figures = dc_figures({"scale": time, "bridge": wave}, 0.9)
+    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_dc_swapped_sign_is_large_error():
+    (_, _), (switch, _) = DC["segments"]
+    time, wave = bridge_wave(DC["stop"], [(0, 0.45), (switch, -0.45)])
+    assert dc_figures({"scale": time, "bridge": wave}, 0.9)["gain_error_pct"] == pytest.approx(200, abs=0.5)
+
+
+def test_dc_short_run_fails():
+    time, wave = bridge_wave(100e-6, [(0, -0.45)])
+    with pytest.raises(MeasureError):
+        dc_figures({"scale": time, "bridge": wave}, 0.9)
+
+
+def test_power_efficiency():
+    time = np.linspace(0, 62e-6, 20001)
+    figures = power_figures({"scale": time, "supply_w": np.full_like(time, 10e-3), "load_w": np.full_like(time, 8e-3)})
+    assert figures["efficiency_pct"] == pytest.approx(80)
+    assert figures["load_mw"] == pytest.approx(8)
+    with pytest.raises(MeasureError):
+        power_figures({"scale": time, "supply_w": -np.ones_like(time), "load_w": np.ones_like(time)})
+
+
+def test_fullscale_pairs_on_both_outputs():
+    time, wave = bridge_wave(FULLSCALE["stop"], [(0, 0.9 * 1.2)])
+    a = np.where(wave > 0, 1.2, 0.0)
+    b = 1.2 - a
+    counts = fullscale_figures({"scale": time, "compa": a, "compb": b}, 1.2)
+    assert counts == {"a": (1, 1), "b": (1, 1)}
+    b[(time > 25e-6) & (time < 26.7e-6)] = 0.0
+    assert fullscale_figures({"scale": time, "compa": a, "compb": b}, 1.2)["b"][0] == 0
+
+
+def test_tone_amplitude_error():
+    time = np.linspace(0, TONE["stop"], 200001)
+    wave = 0.441 * np.sin(2 * np.pi * TONE["frequency"] * time + 0.2)
+    figures = tone_figures({"scale": time, "bridge": wave}, 0.9)
+    assert figures["amplitude_error_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_streams_written(tmp_path):
+    write_streams(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["dc.inc", "fullscale.inc", "power.inc", "tone.inc"]
+
+
+def test_missing_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    with pytest.raises(MeasureError):
+        main(["dc", str(tmp_path)])
+
+
+def test_missing_reference_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    (tmp_path / "dc.dat").write_text(" time bridge\n 0 0\n 1 0\n 2 0\n")
+    with pytest.raises(MeasureError):
+        main(["dc", str(tmp_path)])
