@@ -16,33 +16,40 @@ import numpy as np
 from .waveform import MeasureError, print_figure, read_table
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first unity crossing of |T|, and that frequency.
+def phase_margin(frequency, gain, above=1.0):
+    """Least phase margin (degrees) over the unity crossings of |T| above a frequency, and where it is.
 
-    T must be above 1 at the lowest frequency. The phase is unwrapped from the
-    low-frequency end, where a negative-feedback loop's T is near 0 degrees
-    (or -90 degrees for an integrating loop).
+    Crossings below `above` belong to the bench's DC servo and are left out.
+    The phase is unwrapped from the first point above that frequency, where a
+    negative-feedback loop's T lies within 100 degrees of 0 (an integrator's
+    -90, or +90 where the loop's feedback path is capacitive), and the margin
+    at a crossing is 180 less the size of the phase there.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if len(frequency) < 2 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the loop gain needs rising frequencies, two or more")
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"|T| is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so the loop has no gain to cross")
-    below = np.nonzero(magnitude <= 1)[0]
-    if not len(below):
-        raise MeasureError("|T| never falls to 1 in the swept range")
+    keep = frequency >= above
+    frequency, gain = frequency[keep], gain[keep]
+    if len(frequency) < 2:
+        raise MeasureError(f"fewer than two points above {above:g} Hz")
+    if np.any(gain == 0):
+        raise MeasureError("T is exactly zero somewhere")
+    magnitude = np.log(np.abs(gain))
     phase = np.unwrap(np.angle(gain))
-    if phase[0] > np.pi / 2 or phase[0] < -np.pi:
+    if abs(phase[0]) > np.radians(100):
         raise MeasureError(f"T starts at {np.degrees(phase[0]):.0f} degrees: not a negative-feedback loop gain")
-    upper = below[0]
-    lower = upper - 1
-    # Interpolate in log frequency and log magnitude.
-    share = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
-    crossing = np.exp(np.log(frequency[lower]) + share * (np.log(frequency[upper]) - np.log(frequency[lower])))
-    angle = phase[lower] + share * (phase[upper] - phase[lower])
-    return 180 + np.degrees(angle), crossing
+    crossings = np.nonzero(np.sign(magnitude[1:]) != np.sign(magnitude[:-1]))[0]
+    if not len(crossings):
+        raise MeasureError(f"|T| never crosses 1 between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
+    found = []
+    for lower in crossings:
+        upper = lower + 1
+        share = magnitude[lower] / (magnitude[lower] - magnitude[upper])
+        crossing = np.exp(np.log(frequency[lower]) + share * (np.log(frequency[upper]) - np.log(frequency[lower])))
+        angle = phase[lower] + share * (phase[upper] - phase[lower])
+        found.append((180 - abs(np.degrees(angle)), crossing))
+    return min(found)
 
 
 def read_operating_point(path):
@@ -67,6 +74,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--rail-margin", type=float, default=0.1)
+    parser.add_argument("--above", type=float, default=1.0, help="ignore crossings below this frequency (the bench servo)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -82,7 +90,7 @@ def main(argv=None):
         return 1
 
     table = read_table(folder / "loop.dat", ["t"])
-    margin, crossing = phase_margin(table["scale"], table["t"])
+    margin, crossing = phase_margin(table["scale"], table["t"], args.above)
     print_figure("unity_khz", crossing / 1e3)
     print_figure("pm_deg", margin)
     return 0

@@ -39,10 +39,43 @@ def test_no_crossing_fails():
         phase_margin(frequency, two_pole(frequency, 1e4, 1e6, 1e7))
 
 
+def shaped(phase_nodes):
+    """|T| crossing 1 at 10^3.636 (falling), 10^6.143 (rising) and 10^7 Hz (falling), with a given phase."""
+    exponent = np.linspace(0, 9, 9001)
+    magnitude = 10 ** np.interp(exponent, [0, 4, 6, 6.5, 7.5, 9], [2, -0.2, -0.2, 0.5, -0.5, -2])
+    phase = np.radians(np.interp(exponent, *zip(*phase_nodes)))
+    return 10 ** exponent, magnitude * np.exp(1j * phase)
+
+
+def test_least_of_three_crossings_in_both_orders():
+    frequency, loop = shaped([(0, -10), (9, -190)])
+    margin, crossing = phase_margin(frequency, loop)
+    assert margin == pytest.approx(30, abs=0.2)
+    assert crossing == pytest.approx(1e7, rel=0.01)
+    frequency, loop = shaped([(0, -20), (3.636, -150), (6.143, -100), (7.0, -60), (9, -60)])
+    margin, crossing = phase_margin(frequency, loop)
+    assert margin == pytest.approx(30, abs=0.2)
+    assert crossing == pytest.approx(10 ** 3.636, rel=0.01)
+
+
 def test_no_gain_fails():
     frequency = np.logspace(0, 3, 50)
     with pytest.raises(MeasureError):
         phase_margin(frequency, 0.5 * np.ones(50))
+
+
+def test_integrator_loop_with_servo_below_floor():
+    # An integrator's OTA loop rises through its feedback capacitor and falls through the
+    # OTA's poles; the bench servo's own crossing near 3 mHz must be left out.
+    frequency = np.logspace(-3, 9, 2400)
+    s = 1j * frequency
+    amplifier = 1e3 / ((1 + s / 1e4) * (1 + s / 3e6))
+    feedback = (s / 1e2) / (1 + s / 1e2)
+    loop = amplifier * feedback + 0.003 / s
+    margin, crossing = phase_margin(frequency, loop, above=1.0)
+    assert crossing == pytest.approx(5.2e6, rel=0.05)
+    expected = 180 - 90 - np.degrees(np.arctan(crossing / 3e6))
+    assert margin == pytest.approx(expected, abs=1.0)
 
 
 def test_rail_check_both_rails():
