@@ -25,6 +25,7 @@ vsqwbits sqwbits 0 PULSE(0 1 0 1n 1n 799n 1.6u)
 bsqw sqw_s 0 v=v(sqwbits)*v(supply)
 rsqw sqw_s SQW 100
 
+.include ../cells/dabtrim.spice
 xdut VDDA VSSA VDDP VSSP VREF DIN SQW TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTM SENSP SENSM dabtrim
 
 * sense outputs into the trim engine's inputs

@@ -1,9 +1,10 @@
 """Phase margin from a loop-gain file, with the bench's operating-point guard.
 
-    python3 -m dabtrim.loop [--rail-margin 0.1]
+    python3 -m dabtrim.loop [--loop loop.dat ...] [--rail-margin 0.1] [--above 1]
 
-Reads loop.dat (frequency and complex T, closed loop 1/(1 + T)) and op.dat
-(the loop's amplifier outputs) from $SIGNOFF_DIR and prints pm_deg.
+Reads op.dat (the loop's amplifier outputs) and loop.dat, or each --loop file
+(frequency and complex T, closed loop 1/(1 + T)), from $SIGNOFF_DIR and prints
+pm_deg for each loop.
 """
 
 import argparse
@@ -74,6 +75,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--rail-margin", type=float, default=0.1)
+    parser.add_argument("--loop", action="append", help="loop-gain file in the folder, once for each loop (default loop.dat)")
     parser.add_argument("--above", type=float, default=1.0, help="ignore crossings below this frequency (the bench servo)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -89,10 +91,11 @@ def main(argv=None):
         print(f"railed outputs: {', '.join(railed)}; no phase margin is given", file=sys.stderr)
         return 1
 
-    table = read_table(folder / "loop.dat", ["t"])
-    margin, crossing = phase_margin(table["scale"], table["t"], args.above)
-    print_figure("unity_khz", crossing / 1e3)
-    print_figure("pm_deg", margin)
+    for name in args.loop or ["loop.dat"]:
+        table = read_table(folder / name, ["t"])
+        margin, crossing = phase_margin(table["scale"], table["t"], args.above)
+        print_figure("unity_khz", crossing / 1e3)
+        print_figure("pm_deg", margin)
     return 0
 
 

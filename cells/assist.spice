@@ -1,0 +1,95 @@
+* current assistants of the first integrator
+
+.subckt assist_inv A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends assist_inv
+
+.subckt assist_nor A B Y VDDA VSSA
+xmpa x A VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmpb Y B x VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmna Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnb Y B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends assist_nor
+
+.subckt assist VDDA VSSA VREF DT DC SENSP SENSM INTP INTM CCP CCM MILP MILM IBFB
+
+* Each assistant steers a PMOS source of twice its current between INTP and
+* INTM, and fixed NMOS sinks take the mean back out. Only the PMOS sets the
+* switched current; a sink error is a DC current that OTA1 absorbs.
+* The output share covers C1 and Cz. Two smaller pairs feed the Miller
+* capacitor Cc straight at its plates (CCP/CCM in, MILP/MILM out), so OTA1's
+* first stage need not slew it and the nulling resistor carries no step.
+
+* bias from IBFB
+* NMOS unit 1/10 carries IBFB/4; long because this NMOS has a low ro
+xmf0 IBFB IBFB VSSA VSSA sg13_lv_nmos w=4u l=10u ng=4
+* 2.5% narrow for its higher Vds
+xmf1 pf IBFB VSSA VSSA sg13_lv_nmos w=3.9u l=10u ng=4
+* PMOS unit 2/4
+xmf2 pf pf VDDA VDDA sg13_lv_pmos w=8u l=4u ng=4
+
+* VREF/R replica
+* The loop holds VREF/2 across a copy of Rin, so each of the eight replica
+* units carries (VREF/2)/Rin/8.
+xrh1 VREF vh VSSA rppd w=0.5u l=200u b=9
+xrh2 vh VSSA VSSA rppd w=0.5u l=200u b=9
+xrrep vx VSSA VSSA rppd w=1u l=96.2u b=7
+xmrep vx gi VDDA VDDA sg13_lv_pmos w=16u l=4u ng=8
+* replica amplifier; the PMOS diode load sits at the level of gi, so the
+* mirror has no systematic offset
+xmot ot IBFB VSSA VSSA sg13_lv_nmos w=1u l=10u ng=1
+xmo1 od vx ot VSSA sg13_lv_nmos w=8u l=1u ng=2
+xmo2 gi vh ot VSSA sg13_lv_nmos w=8u l=1u ng=2
+xmo3 od od VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
+xmo4 gi od VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
+* Miller across the replica device
+xcm gi vx cap_cmim w=26u l=26u
+xcmb vx VSSA cparasitic c=0.1p
+
+* input assistant
+* 20 units: +-(VREF/2)/Rin*(1 + Cz/C1) at the outputs
+xmis ias gi VDDA VDDA sg13_lv_pmos w=40u l=4u ng=20
+* DIN high sends it to INTP
+xsi1 INTP DC ias VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xsi2 INTM DT ias VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+* 5 units each: +-(VREF/2)/Rin*Cc/C1 through Cc
+xmic iac gi VDDA VDDA sg13_lv_pmos w=10u l=4u ng=5
+xsic1 CCP DC iac VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xsic2 CCM DT iac VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmim iam gi VDDA VDDA sg13_lv_pmos w=10u l=4u ng=5
+xsim1 MILM DC iam VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xsim2 MILP DT iam VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+
+* bridge state latch
+* SENSP sets and SENSM resets, so the state changes when a half-bridge
+* starts to drive high and holds through the dead time.
+xnor1 SENSM qb q VDDA VSSA assist_nor
+xnor2 SENSP q qb VDDA VSSA assist_nor
+xbp qb fp VDDA VSSA assist_inv
+xbm q fm VDDA VSSA assist_inv
+
+* feedback assistant
+* 8 units: +-(VDD/2)/Rfb*(1 + Cz/C1) at the outputs
+xmfs fbs pf VDDA VDDA sg13_lv_pmos w=16u l=4u ng=8
+* OUTP high sends it to INTM
+xsf1 INTM fm fbs VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xsf2 INTP fp fbs VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+* 2 units each: +-(VDD/2)/Rfb*Cc/C1 through Cc
+xmfc fbc pf VDDA VDDA sg13_lv_pmos w=4u l=4u ng=2
+xsfc1 CCM fm fbc VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xsfc2 CCP fp fbc VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmfm fbm pf VDDA VDDA sg13_lv_pmos w=4u l=4u ng=2
+xsfm1 MILP fm fbm VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xsfm2 MILM fp fbm VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+
+* mean sinks from IBFB
+* 7 units at the outputs, 2 at each Cc plate and at each Miller node
+xmkp INTP IBFB VSSA VSSA sg13_lv_nmos w=7u l=10u ng=7
+xmkm INTM IBFB VSSA VSSA sg13_lv_nmos w=7u l=10u ng=7
+xmcp CCP IBFB VSSA VSSA sg13_lv_nmos w=2u l=10u ng=2
+xmcm CCM IBFB VSSA VSSA sg13_lv_nmos w=2u l=10u ng=2
+xmlp MILP IBFB VSSA VSSA sg13_lv_nmos w=2u l=10u ng=2
+xmlm MILM IBFB VSSA VSSA sg13_lv_nmos w=2u l=10u ng=2
+
+.ends assist

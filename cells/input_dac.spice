@@ -1,0 +1,38 @@
+* differential 1-bit resistive input DAC with matched stream phases
+
+.subckt input_dac_inv A Y VH VL
+xmp Y A VH VH sg13_lv_pmos w=1u l=0.13u ng=1
+xmn Y A VL VL sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends input_dac_inv
+
+.subckt input_dac VDDA VSSA VREF DIN VGP VGM DT DC
+
+* stream phases
+* DC passes a transmission gate in place of the second inverter, so both
+* phases see about the same delay; weak cross-coupled inverters pull the
+* crossings together.
+xi1 DIN n1 VDDA VSSA input_dac_inv
+xi2 n1 DT VDDA VSSA input_dac_inv
+xi3 DIN n3 VDDA VSSA input_dac_inv
+xtgn n3 VDDA DC VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtgp n3 VSSA DC VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+* weak, long channel
+xkpt DC DT VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
+xknt DC DT VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1
+xkpc DT DC VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
+xknc DT DC VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1
+xwdt DT VSSA cparasitic c=5f
+xwdc DC VSSA cparasitic c=5f
+
+* DAC switches from VREF and VSSA
+* wide, so the on-resistance is small against Rin
+xsp rp DC VREF VREF sg13_lv_pmos w=4u l=0.13u ng=2
+xsn rp DC VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+xsmp rm DT VREF VREF sg13_lv_pmos w=4u l=0.13u ng=2
+xsmn rm DT VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Rin, 200 kohm in 8 segments
+xrinp rp VGP VSSA rppd w=1u l=96.2u b=7
+xrinm rm VGM VSSA rppd w=1u l=96.2u b=7
+
+.ends input_dac
