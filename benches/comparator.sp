@@ -1,11 +1,17 @@
-comparator: delay and dead time on a carrier-like triangle
+comparator: delay, dead time, hold time and hysteresis
 
 vdd vdda 0 {vdd}
 ibias vdda ib {vdd/(2*160k)}
 
-* differential triangle, 0.4 V pp, 625 kHz, about VDD/2
-vtp tp 0 pulse({vdd/2-0.1} {vdd/2+0.1} 0 0.8u 0.8u 1p 1.6u)
-vtm tm 0 pulse({vdd/2+0.1} {vdd/2-0.1} 0 0.8u 0.8u 1p 1.6u)
+* differential input about VDD/2
+* Two periods of a 0.4 V pp, 625 kHz carrier-like triangle, then a 6 ns
+* pulse of +-20 mV for the hold time, then a ramp of 2 mV/us up and down
+* for the hysteresis.
+vdiff diff 0 pwl(0 -0.2 0.8u 0.2 1.6u -0.2 2.4u 0.2 3.2u -0.2
++ 3.3u -0.02 3.5u -0.02 3.501u 0.02 3.506u 0.02 3.507u -0.02
++ 3.7u -0.02 3.8u -0.005 8.8u 0.005 13.8u -0.005)
+btp tp 0 v={vdd/2}+0.5*v(diff)
+btm tm 0 v={vdd/2}-0.5*v(diff)
 rtp tp carp 1k
 rtm tm carm 1k
 xwcp carp 0 cparasitic c=8f
@@ -31,11 +37,11 @@ bov ov 0 v={(v(a) > vdd/2) && (v(b) > vdd/2) ? 1 : 0}
 .control
 set num_threads=1
 save v(carp) v(carm) v(a) v(b) v(ov) i(vdd) v(vdda)
-tran 0.05n 3.6u 0 0.2n
+tran 0.05n 13.8u 0 0.2n
 let vh = v(vdda)[0]/2
 let vdiff = v(carp) - v(carm)
 
-* input crossings in the second period
+* triangle crossings in the second period
 meas tran tup when vdiff=0 rise=1 td=1.9u
 meas tran tdn when vdiff=0 fall=1 td=1.9u
 
@@ -53,11 +59,24 @@ let dead_time_ab_ns = (tbr - taf)*1e9
 let dead_time_ba_ns = (tar - tbf)*1e9
 let rise_delay_ns = max((tar - tup)*1e9, (tbr - tdn)*1e9)
 
-meas tran overlap_s integ v(ov) from=0.1u to=3.6u
+* a 6 ns input pulse must still hold the decision for the blanking time
+meas tran tpf when v(b)=$&vh fall=1 td=3.45u
+meas tran tpa when v(a)=$&vh fall=1 td=3.45u
+let hold_ns = (tpa - tpf)*1e9
+
+* trip points on the slow ramp, where the delay adds under 0.02 mV
+meas tran tslow_up when v(b)=$&vh fall=1 td=3.8u
+meas tran tslow_down when v(a)=$&vh fall=1 td=8.8u
+meas tran trip_up find vdiff at=tslow_up
+meas tran trip_down find vdiff at=tslow_down
+let hysteresis_mv = (trip_up - trip_down)*1e3
+let offset_mv = (trip_up + trip_down)/2*1e3
+
+meas tran overlap_s integ v(ov) from=0.1u to=13.8u
 let overlap_ns = overlap_s*1e9
 
 * own supply current over one whole period, without the bias input
-meas tran iavg avg i(vdd) from=1.9u to=3.5u
+meas tran iavg avg i(vdd) from=1.6u to=3.2u
 let supply_ua = -iavg*1e6 - $&vh/160e3*1e6
 
 echo "delay_up_ns = $&delay_up_ns"
@@ -66,6 +85,9 @@ echo "delay_ns = $&delay_ns"
 echo "rise_delay_ns = $&rise_delay_ns"
 echo "dead_time_ab_ns = $&dead_time_ab_ns"
 echo "dead_time_ba_ns = $&dead_time_ba_ns"
+echo "hold_ns = $&hold_ns"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "offset_mv = $&offset_mv"
 echo "overlap_ns = $&overlap_ns"
 echo "supply_ua = $&supply_ua"
 .endc

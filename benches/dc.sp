@@ -4,12 +4,14 @@ dabtrim dc: bridge average at densities 0.25 and 0.75
 .include ../build/streams/dc.inc
 
 vsupply supply 0 {vdd}
+.param density=0.25
+.include settled_start.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm)
-tran 1n 124u
+tran 1n 62u
 let bridge = v(outp) - v(outm)
 wrdata dc.dat bridge
 .endc

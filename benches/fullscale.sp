@@ -4,12 +4,14 @@ dabtrim fullscale: comparator pulses at 90% of full scale
 .include ../build/streams/fullscale.inc
 
 vsupply supply 0 {vdd}
+.param density=0.95
+.include settled_start.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.drva) v(xdut.drvb)
-tran 1n 42u
+tran 1n 26u
 let compa = v(xdut.drva)
 let compb = v(xdut.drvb)
 wrdata fullscale.dat compa compb

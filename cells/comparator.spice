@@ -16,6 +16,15 @@ xmn OUT IN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 xmp OUT IN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 .ends comparator_drv
 
+.subckt comparator_nor3 VDDA VSSA IN1 IN2 IN3 OUT
+xmn1 OUT IN1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmn2 OUT IN2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmn3 OUT IN3 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp1 mid1 IN1 VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+xmp2 mid2 IN2 mid1 VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+xmp3 OUT IN3 mid2 VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+.ends comparator_nor3
+
 .subckt comparator_nor VDDA VSSA IN1 IN2 OUT
 xmn1 OUT IN1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmn2 OUT IN2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -26,10 +35,10 @@ xmp2 OUT IN2 mid VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 * delay cell, non-inverting
 * The delay is an rppd-MIM RC of about 5.8 ns rather than a gate chain,
 * because it spreads far less over process, supply and temperature.
-.subckt comparator_delay VDDA VSSA IN OUT
+.subckt comparator_delay VDDA VSSA IN OUT length=57u side=8.1u
 xin VDDA VSSA IN drive comparator_drv
-xr drive slow VSSA rppd w=0.5u l=57u b=1
-xc slow VSSA cap_cmim w=8.1u l=8.1u
+xr drive slow VSSA rppd w=0.5u l={length} b=1
+xc slow VSSA cap_cmim w={side} l={side}
 xout VDDA VSSA slow OUT comparator_inv
 .ends comparator_delay
 
@@ -81,15 +90,30 @@ xm12 n2 d2p VDDA VDDA sg13_lv_pmos w=1u l=0.3u ng=1
 xm13 n2 n2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.3u ng=1
 xm14 o2 n2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.3u ng=1
 
-* decision, high when CARP > CARM
+* raw decision, decm high when CARP < CARM
 xi1 VDDA VSSA o2 decm comparator_invn
 xi2 VDDA VSSA decm decp comparator_inv
+
+* blanking
+* The raw decision sets or resets the latch only once the latch has held its
+* present state for the 25 ns delay, so every change is held that long. The
+* bridge edges that follow a decision kick the carrier back across the
+* threshold for about 6 ns (through the first integrator, Cz and OTA2), and
+* without the hold the loop answers each kick with an extra pulse.
+xset VDDA VSSA decm held set comparator_nor
+xreset VDDA VSSA decp heldb reset comparator_nor
+xsr1 VDDA VSSA reset decisionb decision comparator_nor
+xsr2 VDDA VSSA set decision decisionb comparator_nor
+xhold VDDA VSSA decision held comparator_delay length=160u side=11.5u
+xheldb VDDA VSSA held heldb comparator_inv
 
 * non-overlap
 * Each output rises only after the other has been low for the RC delay,
 * taken from the output pins so that the dead time includes the drivers.
-xnora VDDA VSSA decm bdel an comparator_nor
-xnorb VDDA VSSA decp adel bn comparator_nor
+* The other output itself is a third input, so a pulse shorter than the
+* delay still blocks at once.
+xnora VDDA VSSA decisionb B bdel an comparator_nor3
+xnorb VDDA VSSA decision A adel bn comparator_nor3
 xba1 VDDA VSSA an ab comparator_inv
 xba2 VDDA VSSA ab A comparator_drv
 xbb1 VDDA VSSA bn bb comparator_inv

@@ -22,11 +22,11 @@ SEED = 1
 US = 1e-6
 
 # Density segments (start, density) and windows (start, carrier periods).
-DC = {"segments": [(0, 0.25), (62 * US, 0.75)], "stop": 124 * US, "windows": [(20 * US, 26), (82 * US, 26)]}
-POWER = {"segments": [(0, 0.798)], "stop": 62 * US, "window": (40 * US, 13)}
-IDLE = {"window": (40 * US, 13)}
-FULLSCALE = {"segments": [(0, 0.95)], "stop": 42 * US, "window": (20 * US, 13)}
-TONE = {"frequency": 5e3, "amplitude": 0.5, "stop": 241 * US, "window": 40 * US}
+DC = {"segments": [(0, 0.25), (31 * US, 0.75)], "stop": 62 * US, "windows": [(10 * US, 13), (41 * US, 13)]}
+POWER = {"segments": [(0, 0.798)], "stop": 31 * US, "window": (10 * US, 13)}
+IDLE = {"window": (25 * US, 13)}
+FULLSCALE = {"segments": [(0, 0.95)], "stop": 26 * US, "window": (5 * US, 13)}
+TONE = {"frequency": 5e3, "amplitude": 0.5, "stop": 231 * US, "window": 30 * US}
 
 STREAMS = {"dc": DC, "power": POWER, "fullscale": FULLSCALE}
 

@@ -2,7 +2,8 @@
 
     python3 -m dabtrim.noise
 
-Reads from $SIGNOFF_DIR: noise.dat (frequency, onoise_spectrum in V/sqrt(Hz)
+Reads from $SIGNOFF_DIR: op.dat (the servo's operating point, which must not
+be railed), noise.dat (frequency, onoise_spectrum in V/sqrt(Hz)
 at the integrator's differential output) and feedback.dat (frequency and the
 complex gain g from the bridge difference, on the far ends of Rfb, to the same
 output). In closed loop the bridge cancels the integrator's output noise, so the
@@ -17,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .loop import rail_check, read_operating_point
 from .waveform import MeasureError, print_figure, read_table
 
 # Load of the specification: each side 100 uH (Q 20 at 625 kHz, 7.85 kohm
@@ -67,6 +69,14 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    levels = read_operating_point(folder / "op.dat")
+    for name, level in levels.items():
+        print(f"op_{name.replace('(', '_').replace(')', '').replace('.', '_')} = {level:.4f}")
+    if railed := rail_check(levels, supply, 0.1):
+        raise MeasureError(f"railed outputs at the operating point: {', '.join(railed)}")
 
     noise = read_table(folder / "noise.dat", ["onoise_spectrum"])
     feedback = read_table(folder / "feedback.dat", ["g"])

@@ -25,11 +25,11 @@ ROOT = Path(__file__).resolve().parents[1]
 TRIM_SUPPLY, TRIM_TEMP = 1.2, 27.0
 HELD = [(0.0, 1.1, 1.32), (70.0, 1.1, 1.32)]
 
-SETTLE = 20 * US
+SETTLE = 6 * US
 PERIODS = 13
 WINDOW = PERIODS * 1.6 * US
 SWITCH = SETTLE + WINDOW + 0.2 * US
-SECOND = SWITCH + 15 * US
+SECOND = SWITCH + 5 * US
 STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
 
@@ -55,6 +55,7 @@ def deck(header, netlist):
     """The circuit: the whole macro on its harness, idle stream, trim pins from alterable PWL sources."""
     lines = ["dabtrim trim sample", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "cells" / "dabtrim.spice"}"', f'.include "{ROOT / "benches" / "full_loop.inc"}"',
+             ".param density=0.5", f'.include "{ROOT / "benches" / "settled_start.inc"}"',
              f"vsupply supply 0 PWL({supply_points(TRIM_SUPPLY)})",
              "vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)"]
     for bit, points in zip(reversed(range(6)), bit_points(32)):
@@ -103,15 +104,14 @@ def alter_code(code, later=None):
     return [f"alter @vtrimbit{bit}[pwl] = [ {points} ]" for bit, points in zip(reversed(range(6)), bit_points(code, later))]
 
 
-def transient(simulator, name, stop, temperature, supply, second_supply=None):
+def transient(simulator, name, temperature, supply, second_supply=None, windows=2):
+    """Bridge averages over the 13-period windows of one transient (the second after the switch time)."""
+    stop = STOP if windows == 2 else SINGLE_STOP
     simulator.run([f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]",
                    "save v(outp) v(outm)", f"tran 1n {stop:.6e}", "let bridge = v(outp) - v(outm)",
                    f"wrdata {name}.dat bridge"])
     table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
-    offsets = [period_average(table["scale"], table["bridge"], SETTLE, PERIODS)]
-    if second_supply is not None or stop == STOP:
-        offsets.append(period_average(table["scale"], table["bridge"], SECOND, PERIODS))
-    return offsets
+    return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
 
 
 def trim_sample(folder, header, netlist):
@@ -123,16 +123,16 @@ def trim_sample(folder, header, netlist):
 
         # offset and DAC step at 27 C, 1.2 V
         simulator.run(alter_code(LOW_CODE, HIGH_CODE))
-        low, high = transient(simulator, "step", STOP, TRIM_TEMP, TRIM_SUPPLY)
+        low, high = transient(simulator, "step", TRIM_TEMP, TRIM_SUPPLY)
         offset_at, step = linear_offset(low, high)
         code = search(offset_at, TRIM_SUPPLY)
 
         # the chosen code, then held over supply and temperature
         simulator.run(alter_code(code))
-        trimmed = transient(simulator, "trimmed", SINGLE_STOP, TRIM_TEMP, TRIM_SUPPLY)
+        trimmed = transient(simulator, "trimmed", TRIM_TEMP, TRIM_SUPPLY, windows=1)
         held = []
         for temperature, first, second in HELD:
-            held += transient(simulator, f"held_{temperature:g}c", STOP, temperature, first, second)
+            held += transient(simulator, f"held_{temperature:g}c", temperature, first, second)
     finally:
         simulator.close()
 

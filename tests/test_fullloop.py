@@ -35,7 +35,7 @@ def test_dc_swapped_sign_is_large_error():
 
 
 def test_dc_short_run_fails():
-    time, wave = bridge_wave(100e-6, [(0, -0.45)])
+    time, wave = bridge_wave(DC["stop"] - 2e-6, [(0, -0.45)])
     with pytest.raises(MeasureError):
         dc_figures({"scale": time, "bridge": wave}, 0.9)
 

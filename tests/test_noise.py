@@ -35,7 +35,13 @@ def test_referral_by_feedback_gain():
     assert density[0] == pytest.approx(expected, rel=1e-9)
 
 
-def test_command(tmp_path, capsys):
+def write_op(folder, level=0.6):
+    (folder / "op.dat").write_text(f" v(intp) v(intp) v(intm)\n {level} {level} 0.6\n")
+
+
+def test_command(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_op(tmp_path)
     frequency = np.logspace(1, 5, 200)
     gain = 1 / (2j * np.pi * frequency * 20e-12 * 200e3)
     density = np.full(200, 1e-6)
@@ -49,7 +55,19 @@ def test_command(tmp_path, capsys):
     assert float(figures["bridge_uvrms"]) == pytest.approx(expected, rel=2e-3)
 
 
-def test_command_mismatched_frequencies_fail(tmp_path):
+def test_command_railed_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_op(tmp_path, 1.17)
+    frequency = np.logspace(1, 5, 20)
+    (tmp_path / "noise.dat").write_text(" frequency onoise_spectrum\n" + "".join(f" {f:.8e} 1e-6\n" for f in frequency))
+    (tmp_path / "feedback.dat").write_text(" frequency g g\n" + "".join(f" {f:.8e} 1 0\n" for f in frequency))
+    with pytest.raises(MeasureError):
+        main(["--folder", str(tmp_path)])
+
+
+def test_command_mismatched_frequencies_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_op(tmp_path)
     (tmp_path / "noise.dat").write_text(" frequency onoise_spectrum\n 10 1e-6\n 1e5 1e-6\n")
     (tmp_path / "feedback.dat").write_text(" frequency g g\n 10 1 0\n 2e5 1 0\n")
     with pytest.raises(MeasureError):

@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its cause
+and the fix now in the netlist or bench. Figures are from schematic runs at tt
+unless another corner is named.
+
+First integrator
+----------------
+
+OTA1 had no bias
+   The bias diode sat on an internal node instead of the IB port, so the OTA
+   carried no current. It was moved to the port.
+
+NMOS mirrors off by 5 to 18%
+   sg13_lv_nmos has a gm/gds of only 35 to 70, even at L = 10 um, so NMOS copies
+   at different drain voltages disagree. The replica amplifier of the input
+   assistant had 13 mV of systematic offset (+3%), and the assistant sinks were
+   8% high. The replica amplifier is now an NMOS pair with a PMOS diode load at
+   the level of its output, the assistants steer PMOS sources only and fixed
+   NMOS sinks remove just the mean, and the output CMFB acts through a replica
+   current with L = 10 um bias devices. The output common mode moved from 33 mV
+   to 6 mV below VDD/2.
+
+Miller current not assisted
+   The first stage of a Miller OTA still has to slew Cc, so the virtual grounds
+   moved by 26 mV pp at each edge. An assistant share of Cc/C1 now feeds the Cc
+   plates. Cc is 6.25 pF (5/16 of C1) so the shares come out in whole units.
+
+Cc share delayed by Rz
+   Fed at the output, the Cc share lagged by Rz Cc (49 ns) and left 15 mV steps
+   on the virtual grounds. Fed at the Cc/Rz junction, the ripple is 5.9 mV pp.
+
+Rail guard confirmed
+   Removing the Miller-node mean sinks, tried against their noise, railed OTA1.
+   The bench's rail guard withheld the figures as intended, and the change was
+   reverted.
+
+Carrier integrator and comparator
+---------------------------------
+
+Single-stage OTA2 had 26 dB
+   With gm/gds of 20 to 36 a single stage cannot hold the carrier, so ota2 is a
+   folded cascode with 57 to 59 dB (52.6 dB at slow_hot).
+
+Output swing cut at slow_cold
+   The stacked cascode bias left the NMOS sinks at 0.34 V, so the output could
+   not go below 0.44 V. A wider bias diode and narrower cascodes bring the sinks
+   to 0.14 to 0.2 V.
+
+Output common mode 25 to 36 mV low
+   The PMOS sources at 0.2 V of Vsd deliver less than their ratio to the CMFB
+   diode. A larger ratio brings it within 15 mV.
+
+OTA2 common-mode margin 53 degrees
+   The PMOS source gates (36/2 um) put 1.3 pF on the CMFB diode node. Sources at
+   L = 1 um move that pole up, giving 67 to 83 degrees.
+
+Comparator delay 10.6 ns
+   The cross-coupled loads switched fully off and recovered slowly, and the later
+   stages had large input pairs. Keep-alive sinks of I0/2, small later stages, a
+   third gain stage and an NMOS-heavy first inverter give 5.1 ns on both edges.
+
+Carrier amplitude 8% small
+   The ota2 virtual grounds carry an 18 mV square wave, because finite gm has to
+   supply the 2.5 uA steps of Rtri. The carrier is 0.369 V pp differential at tt
+   against 0.4 V. Only ratios set the loop, so this is left as it is.
+
+Bias and bridge
+---------------
+
+Bridge rail rang from 0.65 to 1.85 V
+   With 1 nH pins and no decap, the load current that reverses in VDDP and VSSP
+   at every dead time rang the rail. 97 pF of MIM decap between VDDP and VSSP
+   brought it to 1.03 to 1.36 V at tt (1.12 to 1.50 V at fast_cold, still open).
+
+Master bias margin 43 degrees
+   The first cut crossed at 2.5 MHz (40 degrees at fast_cold). An I0/4 tail,
+   long-L loads and second stage, and Cc = 5.6 pF give 61 to 75 degrees.
+
+Master bias offset from degeneration
+   A 100 k degeneration of the second stage cut the loop gain to 30 dB and left
+   8 mV at the tap (2.7% of current), because the load mirror's drains sat
+   0.19 V apart. A density-matched second stage replaced it.
+
+Whole macro
+-----------
+
+Operating point railed
+   The closed loop has no DC solution of its own. The operating point latched
+   with the bridge at -1.15 V, OTA1 railed and the carrier at -1.17 V, and the
+   loop took 25 us to recover. Whole-macro decks at a steady density now start
+   from ``benches/settled_start.inc``, which holds the integrators at their
+   centres, the carrier at the offset the density needs and the bridge at its
+   average, so the inductors and the load also start at their steady values.
+   The carrier clock starts a quarter period late so the triangle starts at its
+   centre.
+
+Full loop simulated at 7 us a CPU minute
+   Each stream edge cost about 115 steps and each bridge edge about 640, because
+   the 1 nH pins rang against the on-chip capacitance at several hundred MHz with
+   only 0.1 ohm of damping. The VDDA, VREF and VDDP decaps now sit behind a few
+   ohms of rppd, near the Z0 of the pin against them, and the whole-macro decks
+   use trtol = 50, which moved 13-period averages by 0.13 mV against trtol = 25.
+   reltol = 1e-3 stopped on a timestep too small at the supply pins, so it stays
+   at 1e-4.
+
+rppd damping resistors stalled the timestep
+   With the r3_cmc model for the low-value damping resistors, the run stopped on a
+   timestep too small at the VDDA pin, which an ideal resistor did not. One
+   picofarad of pad and board at each pin's outer node, part of any real pin,
+   cured it.
+
+Phase margin of an integrator's amplifier
+   In an integrator the amplifier's loop gain rises at 20 dB a decade through
+   the feedback capacitor, crosses unity upwards near 45 Hz for OTA1, and the
+   bench servo adds a crossing below 0.1 Hz. Taking the first crossing gave the
+   servo's 90 degrees. The phase margin is now the least over every crossing
+   above 1 Hz.
