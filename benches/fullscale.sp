@@ -10,10 +10,11 @@ vsupply supply 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.drva) v(xdut.drvb)
+save v(xdut.drva) v(xdut.drvb) v(VSSA)
 tran 1n 26u
-let compa = v(xdut.drva)
-let compb = v(xdut.drvb)
+* read against the macro's own ground, which moves with its 1 nH pin
+let compa = v(xdut.drva) - v(VSSA)
+let compb = v(xdut.drvb) - v(VSSA)
 wrdata fullscale.dat compa compb
 .endc
 .end

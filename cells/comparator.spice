@@ -1,4 +1,4 @@
-* comparator: three gain stages and non-overlap logic with built-in dead time
+* comparator: three gain stages, blanking latch and non-overlap logic with built-in dead time
 
 .subckt comparator_inv VDDA VSSA IN OUT
 xmn OUT IN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -16,6 +16,7 @@ xmn OUT IN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 xmp OUT IN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 .ends comparator_drv
 
+* three PMOS in series, each 1.5 times the two-input width
 .subckt comparator_nor3 VDDA VSSA IN1 IN2 IN3 OUT
 xmn1 OUT IN1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmn2 OUT IN2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -33,8 +34,9 @@ xmp2 OUT IN2 mid VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 .ends comparator_nor
 
 * delay cell, non-inverting
-* The delay is an rppd-MIM RC of about 5.8 ns rather than a gate chain,
-* because it spreads far less over process, supply and temperature.
+* The delay is an rppd-MIM RC (about 5.8 ns with the default sizes) rather
+* than a gate chain, because it spreads far less over process, supply and
+* temperature.
 .subckt comparator_delay VDDA VSSA IN OUT length=57u side=8.1u
 xin VDDA VSSA IN drive comparator_drv
 xr drive slow VSSA rppd w=0.5u l={length} b=1
@@ -95,16 +97,17 @@ xi1 VDDA VSSA o2 decm comparator_invn
 xi2 VDDA VSSA decm decp comparator_inv
 
 * blanking
-* The raw decision sets or resets the latch only once the latch has held its
-* present state for the 25 ns delay, so every change is held that long. The
-* bridge edges that follow a decision kick the carrier back across the
-* threshold for about 6 ns (through the first integrator, Cz and OTA2), and
-* without the hold the loop answers each kick with an extra pulse.
+* The raw decision may set or reset the latch only after the latch has held
+* its state for the 50 ns delay. We need the hold because the bridge edges
+* that follow each decision kick the comparator input back across the
+* threshold (through the first integrator, Cz and OTA2). In the whole macro
+* the raw decision flipped back up to 25 ns after a decision. Hysteresis that
+* covers this kick would cost about 6 ns of delay on the carrier slope.
 xset VDDA VSSA decm held set comparator_nor
 xreset VDDA VSSA decp heldb reset comparator_nor
 xsr1 VDDA VSSA reset decisionb decision comparator_nor
 xsr2 VDDA VSSA set decision decisionb comparator_nor
-xhold VDDA VSSA decision held comparator_delay length=160u side=11.5u
+xhold VDDA VSSA decision held comparator_delay length=160u side=16.3u $ 50 ns
 xheldb VDDA VSSA held heldb comparator_inv
 
 * non-overlap

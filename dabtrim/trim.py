@@ -107,9 +107,16 @@ def alter_code(code, later=None):
 def transient(simulator, name, temperature, supply, second_supply=None, windows=2):
     """Bridge averages over the 13-period windows of one transient (the second after the switch time)."""
     stop = STOP if windows == 2 else SINGLE_STOP
-    simulator.run([f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]",
-                   "save v(outp) v(outm)", f"tran 1n {stop:.6e}", "let bridge = v(outp) - v(outm)",
-                   f"wrdata {name}.dat bridge"])
+    setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]", "save v(outp) v(outm)"]
+    finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
+    try:
+        simulator.run(setup + [f"tran 1n {stop:.6e}"] + finish)
+    except MeasureError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # Once more with gear integration and a 0.2 ns step limit, as dabtrim.run does.
+        print(f"# {name}: the transient stopped on a timestep too small; running it again with a 0.2 ns step limit")
+        simulator.run(setup + ["option method=gear", f"tran 1n {stop:.6e} 0 0.2n", "option method=trap"] + finish)
     table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
     return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
 

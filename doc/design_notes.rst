@@ -61,6 +61,28 @@ Comparator delay 10.6 ns
    stages had large input pairs. Keep-alive sinks of I0/2, small later stages, a
    third gain stage and an NMOS-heavy first inverter give 5.1 ns on both edges.
 
+Comparator outputs overlapped
+   The non-overlap gates were A = NOR(decm, bdel) with bdel an RC-delayed copy
+   of B, so a B pulse shorter than the RC never blocked A, and in the whole
+   macro A rose 0.1 ns before B fell. Each gate is now a 3-input NOR with the
+   other output itself as the third input, so it blocks at once and releases
+   only after the delay.
+
+Comparator chattered at every bridge edge
+   At 90% of full scale each decision gave up to three transition pairs. When
+   the bridge switches, the first integrator's output difference steps by about
+   16 mV, which reaches OTA2's output through Cz before OTA2 corrects it, and
+   CARP - CARM crossed back for about 6 ns. A blanking latch now holds each
+   decision for a fixed time (an rppd-MIM delay, now 50 ns) before the raw
+   decision may change it again. Hysteresis large enough for the kick would have cost about
+   6 ns of delay and put slow_cold over 10 ns.
+
+First blanking latch stopped the simulation
+   A transparent latch with a keeper closed before the keeper's input had
+   flipped, so the keeper fought the slow raw decision and ngspice stopped with
+   a timestep too small at the decision instant. Set and reset gates into a NOR
+   latch removed the fight.
+
 Carrier amplitude 8% small
    The ota2 virtual grounds carry an 18 mV square wave, because finite gm has to
    supply the 2.5 uA steps of Rtri. The carrier is 0.369 V pp differential at tt
@@ -105,11 +127,26 @@ Full loop simulated at 7 us a CPU minute
    reltol = 1e-3 stopped on a timestep too small at the supply pins, so it stays
    at 1e-4.
 
-rppd damping resistors stalled the timestep
-   With the r3_cmc model for the low-value damping resistors, the run stopped on a
-   timestep too small at the VDDA pin, which an ideal resistor did not. One
-   picofarad of pad and board at each pin's outer node, part of any real pin,
-   cured it.
+Runs stopped at comparator decisions
+   Whole-macro runs stopped on a timestep too small, reported at the VDDA pin,
+   once in 5 to 120 us, always as the comparator's third stage crossed its trip
+   point. Ideal damping resistors, a 50 ohm damper across each pin inductor, a
+   lower truncation-error factor, a larger Newton iteration limit, a lower gmin
+   and a 0.5 ns step limit did not cure it. One picofarad of pad at each pin's
+   outer node did for a while, but it made an 8 GHz ring of 0.63 V on VSSA that
+   the fullscale bench read as an extra comparator edge, so it was removed.
+   Removing the 1 nH pin inductors made the stops rare, and trapezoidal
+   integration with a 1 Gohm shunt on every node made the runs about twice as
+   fast. The whole-macro benches therefore feed each pin through 0.1 ohm only,
+   and a run that still stops is run once more with gear integration and a
+   0.2 ns step limit, which has not stopped. The cause inside the simulator is
+   not known. The fullscale bench reads the comparator outputs against VSSA.
+
+Decision flipped back 25 ns after the bridge edge
+   Without the pin inductors, a decision at 90% of full scale flipped back
+   20 ns after the output rose, once every few periods, just as the first
+   25 ns hold expired. The hold is now 50 ns (47 ns at tt), which still allows
+   a duty of 97%.
 
 Phase margin of an integrator's amplifier
    In an integrator the amplifier's loop gain rises at 20 dB a decade through

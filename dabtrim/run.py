@@ -1,0 +1,96 @@
+"""Whole-macro benches as signoff command benches, with one retry on a collapsed timestep.
+
+    python3 -m dabtrim.run BENCH
+
+Builds $SIGNOFF_DIR/run.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+benches/BENCH.sp (its includes read in), runs ngspice and prints the figures of
+dabtrim.fullloop. A run that stops on a timestep too small is run once more
+with gear integration and a 0.2 ns step limit, which is slower but has not
+stopped; any other error, or a second stop, fails the bench.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import fullloop
+from .waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|singular matrix|no such vector|unknown subckt|"
+                    r"could not find|unable to open|too (few|many) parameters", re.I | re.M)
+COLLAPSE = re.compile(r"timestep too small", re.I)
+
+
+def deck_lines(path, seen=()):
+    """The deck's lines with every .include read in, less its title and .end."""
+    path = Path(path)
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    lines = path.read_text().splitlines()
+    if not seen:
+        lines = lines[1:]
+    for line in lines:
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match:
+            yield from deck_lines((path.parent / match[1]).resolve(), (*seen, path))
+        elif line.strip().lower() != ".end":
+            yield line
+
+
+def careful(lines):
+    """The same deck with gear integration and a 0.2 ns step limit on its transient."""
+    found = False
+    for line in lines:
+        match = re.match(r"(\s*tran\s+\S+\s+\S+)\s*$", line, re.I)
+        if match:
+            found = True
+            yield f"{match[1]} 0 0.2n"
+        elif line.lower().startswith(".options"):
+            yield line.replace("method=trap", "method=gear")
+        else:
+            yield line
+    if not found:
+        raise MeasureError("the deck has no transient of the form 'tran STEP STOP'")
+
+
+def simulate(folder, bench, header, netlist, retry=True):
+    body = list(deck_lines(ROOT / "benches" / f"{bench}.sp"))
+    attempts = [body] + ([list(careful(body))] if retry else [])
+    for number, lines in enumerate(attempts, 1):
+        deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
+        (folder / "run.sp").write_text("\n".join(deck) + "\n")
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"run{number}.log").write_text(log)
+        if found := ERRORS.search(log):
+            if not (COLLAPSE.search(log) and number < len(attempts)):
+                raise MeasureError(f"ngspice: {found.group(0).strip()} (attempt {number}); see run{number}.log")
+            print(f"# attempt {number} stopped on a timestep too small; running again with a 0.2 ns step limit")
+            continue
+        if COLLAPSE.search(log):
+            raise MeasureError(f"ngspice: timestep too small (attempt {number}); see run{number}.log")
+        return number
+    raise MeasureError("no attempt finished")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("dc", "idle", "power", "fullscale", "tone"):
+        raise MeasureError("usage: python3 -m dabtrim.run dc|idle|power|fullscale|tone")
+    folder, header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST"))
+    if not (folder and header and netlist):
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    attempts = simulate(Path(folder), argv[0], header, netlist)
+    print(f"attempts = {attempts}")
+    return fullloop.main([argv[0], folder])
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,3 @@
+title of a deck that includes itself
+.include deck_loop.sp
+.end

@@ -1,0 +1,37 @@
+import pytest
+
+from conftest import CASES
+from dabtrim.run import careful, deck_lines, main
+from dabtrim.waveform import MeasureError
+
+
+def test_includes_read_in_without_title_or_end():
+    lines = list(deck_lines(CASES / "deck_top.sp"))
+    assert lines[0] == "* part of the test deck"
+    assert "r1 supply 0 1k" in lines
+    assert not any(line.startswith("title") for line in lines)
+    assert ".end" not in lines and ".endc" in lines
+
+
+def test_careful_limits_step_and_uses_gear():
+    lines = list(careful(deck_lines(CASES / "deck_top.sp")))
+    assert "tran 1n 31u 0 0.2n" in lines
+    assert ".options method=gear trtol=50 rshunt=1e9" in lines
+
+
+def test_careful_needs_a_transient():
+    with pytest.raises(MeasureError):
+        list(careful(["op", ".options method=trap"]))
+
+
+def test_self_include_fails():
+    with pytest.raises(MeasureError):
+        list(deck_lines(CASES / "deck_loop.sp"))
+
+
+def test_unknown_bench_and_missing_environment_fail(monkeypatch):
+    with pytest.raises(MeasureError):
+        main(["noise"])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        main(["dc"])
