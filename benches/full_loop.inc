@@ -1,15 +1,15 @@
 * whole macro with its pins, load and digital drivers
 * Decks give the supply node (supply), the stream bits (dinbits, 0 to 1)
 
-* The loop switches at every stream and bridge edge. Gear integration stopped on a timestep
-* too small at comparator decisions, once in tens of microseconds, so these decks use trapezoidal
-* integration with a loose truncation-error factor and a 1 Gohm shunt on every node (at most
-* about 1 nA at any node). reltol stays at 1e-4.
+* The loop switches at every stream and bridge edge. Trapezoidal integration with a loose
+* truncation-error factor runs about twice as fast as gear here, and moves 13-period averages
+* by about 0.1 mV. The 1 Gohm shunt on every node adds at most about 1 nA at any node.
 .options method=trap trtol=50 rshunt=1e9
 
 * supply pins, each through 0.1 ohm
-* The plan's 1 nH in series with each pin is left out: with it, ngspice stopped on a timestep
-* too small at comparator decisions once in 10 to 40 us, whatever the integration settings.
+* The plan's 1 nH in series with each pin is left out: with it, runs rang at several hundred
+* MHz and took three times as long, and with damped decoupling against it they stopped on a
+* timestep too small.
 vsensa supply vdda_s 0
 rvdda vdda_s VDDA 0.1
 vsensp supply vddp_s 0

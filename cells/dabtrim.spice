@@ -20,17 +20,6 @@ xcmp VDDA VSSA carp carm drva drvb ibcmp comparator
 * buffers and H-bridge
 xbridge VDDA VSSA VDDP VSSP drva drvb OUTP OUTM SENSP SENSM bridge
 
-* supply and reference decoupling
-* Each decap sits behind a few ohms of rppd, about the Z0 of the 1 nH pin against it, so a supply
-* step does not ring at several hundred MHz.
-xdecar VDDA vdeca VSSA rppd w=100u l=0.5u
-xdeca1 vdeca VSSA cap_cmim w=90u l=90u
-xdeca2 vdeca VSSA cap_cmim w=90u l=90u
-xdeca3 vdeca VSSA cap_cmim w=90u l=90u
-xdeca4 vdeca VSSA cap_cmim w=90u l=90u
-xdecrr VREF vdecr VSSA rppd w=40u l=0.5u
-xdecr1 vdecr VSSA cap_cmim w=90u l=90u
-
 * wire loads between blocks
 * The feedback taps run from the bridge to the integrator across the macro,
 * about 300 um each; the virtual grounds also reach the trim ladder.
