@@ -1,9 +1,10 @@
 * whole macro with its pins, load and digital drivers
 * Decks give the supply node (supply), the stream bits (dinbits, 0 to 1)
 
-* The loop switches at every stream and bridge edge. Trapezoidal integration with a loose
-* truncation-error factor runs about twice as fast as gear here, and moves 13-period averages
-* by about 0.1 mV. The 1 Gohm shunt on every node adds at most about 1 nA at any node.
+* The loop switches at every stream and bridge edge, so the step count sets the run time. We
+* use trapezoidal integration and a loose truncation-error factor (trtol 50 moved 13-period
+* averages by 0.13 mV against trtol 25 under gear). The 1 Gohm shunt on every node adds at
+* most about 1 nA at any node.
 .options method=trap trtol=50 rshunt=1e9
 
 * supply pins, each through 0.1 ohm

@@ -1,12 +1,12 @@
-"""Whole-macro benches as signoff command benches, with one retry on a collapsed timestep.
+"""Whole-macro benches as signoff command benches, with retries on a collapsed timestep.
 
     python3 -m dabtrim.run BENCH
 
 Builds $SIGNOFF_DIR/run.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 benches/BENCH.sp (its includes read in), runs ngspice and prints the figures of
-dabtrim.fullloop. A run that stops on a timestep too small is run once more
-with gear integration and a 0.2 ns step limit, which is slower but has not
-stopped; any other error, or a second stop, fails the bench.
+dabtrim.fullloop. A run that stops on a timestep too small is run again with
+the KLU solver, and then with KLU, gear integration and a 0.2 ns step limit,
+which is slower; any other error, or a third stop, fails the bench.
 """
 
 import os
@@ -40,16 +40,17 @@ def deck_lines(path, seen=()):
             yield line
 
 
-def careful(lines):
-    """The same deck with gear integration and a 0.2 ns step limit on its transient."""
+def variant(lines, solver, careful):
+    """The same deck with the KLU solver, and with gear integration and a 0.2 ns step limit."""
     found = False
     for line in lines:
         match = re.match(r"(\s*tran\s+\S+\s+\S+)\s*$", line, re.I)
         if match:
             found = True
-            yield f"{match[1]} 0 0.2n"
+            yield f"{match[1]} 0 0.2n" if careful else line
         elif line.lower().startswith(".options"):
-            yield line.replace("method=trap", "method=gear")
+            line = line.replace("method=trap", "method=gear") if careful else line
+            yield f"{line} klu" if solver else line
         else:
             yield line
     if not found:
@@ -58,7 +59,7 @@ def careful(lines):
 
 def simulate(folder, bench, header, netlist, retry=True):
     body = list(deck_lines(ROOT / "benches" / f"{bench}.sp"))
-    attempts = [body] + ([list(careful(body))] if retry else [])
+    attempts = [body] + ([list(variant(body, True, False)), list(variant(body, True, True))] if retry else [])
     for number, lines in enumerate(attempts, 1):
         deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
         (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -68,7 +69,7 @@ def simulate(folder, bench, header, netlist, retry=True):
         if found := ERRORS.search(log):
             if not (COLLAPSE.search(log) and number < len(attempts)):
                 raise MeasureError(f"ngspice: {found.group(0).strip()} (attempt {number}); see run{number}.log")
-            print(f"# attempt {number} stopped on a timestep too small; running again with a 0.2 ns step limit")
+            print(f"# attempt {number} stopped on a timestep too small; running it again")
             continue
         if COLLAPSE.search(log):
             raise MeasureError(f"ngspice: timestep too small (attempt {number}); see run{number}.log")

@@ -119,28 +119,33 @@ Operating point railed
    centre.
 
 Full loop simulated at 7 us a CPU minute
-   Each stream edge cost about 115 steps and each bridge edge about 640, because
-   the 1 nH pins rang against the on-chip capacitance at several hundred MHz with
-   only 0.1 ohm of damping. The VDDA, VREF and VDDP decaps now sit behind a few
-   ohms of rppd, near the Z0 of the pin against them, and the whole-macro decks
-   use trtol = 50, which moved 13-period averages by 0.13 mV against trtol = 25.
-   reltol = 1e-3 stopped on a timestep too small at the supply pins, so it stays
-   at 1e-4.
+   Each stream edge cost about 115 steps and each bridge edge about 640,
+   because the 1 nH pins rang against the on-chip capacitance at several
+   hundred MHz with only 0.1 ohm of damping. Damping the decaps with a few ohms
+   of rppd halved the steps, and trtol = 50 halved them again while moving
+   13-period averages by 0.13 mV against trtol = 25. reltol = 1e-3 stopped on a
+   timestep too small, so it stays at 1e-4.
 
 Runs stopped at comparator decisions
-   Whole-macro runs stopped on a timestep too small, reported at the VDDA pin,
-   once in 5 to 120 us, always as the comparator's third stage crossed its trip
-   point. Ideal damping resistors, a 50 ohm damper across each pin inductor, a
-   lower truncation-error factor, a larger Newton iteration limit, a lower gmin
-   and a 0.5 ns step limit did not cure it. One picofarad of pad at each pin's
-   outer node did for a while, but it made an 8 GHz ring of 0.63 V on VSSA that
-   the fullscale bench read as an extra comparator edge, so it was removed.
-   Removing the 1 nH pin inductors made the stops rare, and trapezoidal
-   integration with a 1 Gohm shunt on every node made the runs about twice as
-   fast. The whole-macro benches therefore feed each pin through 0.1 ohm only,
-   and a run that still stops is run once more with gear integration and a
-   0.2 ns step limit, which has not stopped. The cause inside the simulator is
-   not known. The fullscale bench reads the comparator outputs against VSSA.
+   With the rppd-damped decaps, whole-macro runs stopped on a timestep too
+   small, reported at the VDDA pin, once in 5 to 120 us, always as the
+   comparator's third stage crossed its trip point. An ideal damping resistor,
+   a 50 ohm damper across each pin inductor, trapezoidal integration, a lower
+   truncation-error factor, a larger Newton iteration limit, a lower gmin, a
+   1 Gohm node shunt and a 0.5 ns step limit did not cure it. One picofarad of
+   pad at each pin's outer node did for a while, but it made an 8 GHz ring of
+   0.63 V on VSSA that the fullscale bench read as an extra comparator edge.
+   Without the pin inductors, and without the damped decaps that they called
+   for, runs at 31 and 62 us finished first time at about 30 us a CPU minute
+   (faster build). The whole-macro benches therefore feed each pin through
+   0.1 ohm only, the VDDA and VREF decaps were dropped and the bridge decap is
+   undamped again. Stops still come about once in 50 to 200 us, more often at
+   fast_cold, with any integration method, solver, node shunt or added wire
+   load that was tried, and with ideal resistors in place of rppd or the first
+   comparator in place of the present one. Their cause is not known. A run
+   that stops is therefore run again with the KLU solver, then with gear
+   integration and a 0.2 ns step limit. The fullscale bench reads the
+   comparator outputs against VSSA.
 
 Decision flipped back 25 ns after the bridge edge
    Without the pin inductors, a decision at 90% of full scale flipped back

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from dabtrim.run import careful, deck_lines, main
+from dabtrim.run import deck_lines, main, variant
 from dabtrim.waveform import MeasureError
 
 
@@ -13,15 +13,18 @@ def test_includes_read_in_without_title_or_end():
     assert ".end" not in lines and ".endc" in lines
 
 
-def test_careful_limits_step_and_uses_gear():
-    lines = list(careful(deck_lines(CASES / "deck_top.sp")))
+def test_variants_change_solver_and_step():
+    lines = list(variant(deck_lines(CASES / "deck_top.sp"), True, False))
+    assert "tran 1n 31u" in lines
+    assert ".options method=trap trtol=50 rshunt=1e9 klu" in lines
+    lines = list(variant(deck_lines(CASES / "deck_top.sp"), True, True))
     assert "tran 1n 31u 0 0.2n" in lines
-    assert ".options method=gear trtol=50 rshunt=1e9" in lines
+    assert ".options method=gear trtol=50 rshunt=1e9 klu" in lines
 
 
-def test_careful_needs_a_transient():
+def test_variant_needs_a_transient():
     with pytest.raises(MeasureError):
-        list(careful(["op", ".options method=trap"]))
+        list(variant(["op", ".options method=trap"], True, True))
 
 
 def test_self_include_fails():

@@ -73,9 +73,24 @@ designing. CI (`.ci/run`) installs what it uses, runs `make test` and prints
 
 Streams come from a seeded second-order delta-sigma modulator
 (`python3 -m dabtrim.fullloop streams build/streams`, which `make streams`
-runs). Whole-macro decks feed every supply, reference and output pin through
-0.1 ohm and 1 nH with 1 pF of pad, digital inputs from 1 ns edges through
-100 ohm, and the specification's load.
+runs). The whole-macro decks (`benches/full_loop.inc`) feed every supply,
+reference and output pin through 0.1 ohm, digital inputs from 1 ns edges
+through 100 ohm, and drive the specification's load. The 1 nH that the plan
+puts in series with each pin is left out. With it the runs rang at several
+hundred MHz and took three times as long, and the damped decoupling that cured
+the ringing made ngspice stop on a timestep too small at comparator decisions
+(see doc/design_notes.rst). The bridge keeps its 97 pF of rail decoupling.
+
+The dc, idle, power, fullscale and tone benches run their decks through
+`python3 -m dabtrim.run`, a signoff command bench that builds the deck from
+signoff's header and netlist, runs ngspice and prints the figures. A run that
+stops on a timestep too small is run again with the KLU solver, then with KLU,
+gear integration and a 0.2 ns step limit, and the figures say how many
+attempts it took; any other error, or a third stop, fails the bench. The trim
+bench reruns a stopped transient in the same process with gear integration and
+a 0.2 ns, then a 0.1 ns step limit. Whole-macro runs at a steady density
+start from `benches/settled_start.inc`, which holds the integrators, carrier
+and bridge at their steady levels for the operating point.
 
 The trim bench does not use the trim engine yet, since the engine is not built.
 It applies the engine's rule in Python instead: from the offsets measured at
