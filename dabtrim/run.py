@@ -5,8 +5,8 @@
 Builds $SIGNOFF_DIR/run.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 benches/BENCH.sp (its includes read in), runs ngspice and prints the figures of
 dabtrim.fullloop. A run that stops on a timestep too small is run again with
-the KLU solver, and then with KLU, gear integration and a 0.2 ns step limit,
-which is slower; any other error, or a third stop, fails the bench.
+the next of ATTEMPTS (solver, integration method, step limit); any other
+error, or a stop in the last attempt, fails the bench.
 """
 
 import os
@@ -40,17 +40,20 @@ def deck_lines(path, seen=()):
             yield line
 
 
-def variant(lines, solver, careful):
-    """The same deck with the KLU solver, and with gear integration and a 0.2 ns step limit."""
+ATTEMPTS = [("", "trap", ""), ("klu", "trap", ""), ("klu", "gear", "0.2n"), ("", "gear", "0.2n"), ("klu", "gear", "0.1n")]
+
+
+def variant(lines, solver, method, limit):
+    """The deck with another solver, integration method and step limit for its transient."""
     found = False
     for line in lines:
         match = re.match(r"(\s*tran\s+\S+\s+\S+)\s*$", line, re.I)
         if match:
             found = True
-            yield f"{match[1]} 0 0.2n" if careful else line
+            yield f"{match[1]} 0 {limit}" if limit else line
         elif line.lower().startswith(".options"):
-            line = line.replace("method=trap", "method=gear") if careful else line
-            yield f"{line} klu" if solver else line
+            line = re.sub(r"method=\w+", f"method={method}", line)
+            yield f"{line} {solver}" if solver else line
         else:
             yield line
     if not found:
@@ -59,7 +62,7 @@ def variant(lines, solver, careful):
 
 def simulate(folder, bench, header, netlist, retry=True):
     body = list(deck_lines(ROOT / "benches" / f"{bench}.sp"))
-    attempts = [body] + ([list(variant(body, True, False)), list(variant(body, True, True))] if retry else [])
+    attempts = [list(variant(body, *settings)) for settings in (ATTEMPTS if retry else ATTEMPTS[:1])]
     for number, lines in enumerate(attempts, 1):
         deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
         (folder / "run.sp").write_text("\n".join(deck) + "\n")

@@ -142,10 +142,11 @@ Runs stopped at comparator decisions
    undamped again. Stops still come about once in 50 to 200 us, more often at
    fast_cold, with any integration method, solver, node shunt or added wire
    load that was tried, and with ideal resistors in place of rppd or the first
-   comparator in place of the present one. Their cause is not known. A run
-   that stops is therefore run again with the KLU solver, then with gear
-   integration and a 0.2 ns step limit. The fullscale bench reads the
-   comparator outputs against VSSA.
+   comparator in place of the present one. Their cause is not known; one
+   suspect is the lack of junction voltage limiting in the OSDI build of the
+   PSP model. A run that stops is therefore run again with the KLU solver,
+   then with gear integration and a 0.2 ns or 0.1 ns step limit, five attempts
+   in all. The fullscale bench reads the comparator outputs against VSSA.
 
 Decision flipped back 25 ns after the bridge edge
    Without the pin inductors, a decision at 90% of full scale flipped back

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from dabtrim.run import deck_lines, main, variant
+from dabtrim.run import ATTEMPTS, deck_lines, main, variant
 from dabtrim.waveform import MeasureError
 
 
@@ -14,17 +14,21 @@ def test_includes_read_in_without_title_or_end():
 
 
 def test_variants_change_solver_and_step():
-    lines = list(variant(deck_lines(CASES / "deck_top.sp"), True, False))
+    lines = list(variant(deck_lines(CASES / "deck_top.sp"), "", "trap", ""))
     assert "tran 1n 31u" in lines
-    assert ".options method=trap trtol=50 rshunt=1e9 klu" in lines
-    lines = list(variant(deck_lines(CASES / "deck_top.sp"), True, True))
+    assert ".options method=trap trtol=50 rshunt=1e9" in lines
+    lines = list(variant(deck_lines(CASES / "deck_top.sp"), "klu", "gear", "0.2n"))
     assert "tran 1n 31u 0 0.2n" in lines
     assert ".options method=gear trtol=50 rshunt=1e9 klu" in lines
 
 
+def test_every_attempt_differs():
+    assert len(set(ATTEMPTS)) == len(ATTEMPTS) >= 3
+
+
 def test_variant_needs_a_transient():
     with pytest.raises(MeasureError):
-        list(variant(["op", ".options method=trap"], True, True))
+        list(variant(["op", ".options method=trap"], "", "gear", "0.2n"))
 
 
 def test_self_include_fails():

@@ -84,9 +84,10 @@ the ringing made ngspice stop on a timestep too small at comparator decisions
 The dc, idle, power, fullscale and tone benches run their decks through
 `python3 -m dabtrim.run`, a signoff command bench that builds the deck from
 signoff's header and netlist, runs ngspice and prints the figures. A run that
-stops on a timestep too small is run again with the KLU solver, then with KLU,
-gear integration and a 0.2 ns step limit, and the figures say how many
-attempts it took; any other error, or a third stop, fails the bench. The trim
+stops on a timestep too small is run again with the KLU solver, then with gear
+integration and a 0.2 ns or 0.1 ns step limit (five attempts in all, listed in
+`dabtrim/run.py`), and the figures say how many attempts it took; any other
+error, or a stop in the last attempt, fails the bench. The trim
 bench reruns a stopped transient in the same process with gear integration and
 a 0.2 ns, then a 0.1 ns step limit. Whole-macro runs at a steady density
 start from `benches/settled_start.inc`, which holds the integrators, carrier
