@@ -37,9 +37,56 @@ limit runs about four times slower than the first.
 Runs
 ----
 
-RUN_TABLE
+Wall time of each run in the clean-clone ``signoff run`` of 2026-12-21 with
+the faster build, with all eight cores busy, and the attempts it took (a run
+that stops on a timestep too small is run again, see README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - dc (62 us)
+     - 118 s, 1
+     - 112 s, 1
+     - 110 s, 1
+     - 143 s, 2
+   * - power (31 us)
+     - 70 s, 1
+     - 70 s, 1
+     - 53 s, 1
+     - 215 s, 4
+   * - idle (46 us)
+     - 351 s, 3
+     -
+     -
+     -
+   * - fullscale (26 us)
+     - 36 s, 1
+     - 151 s, 3
+     - 156 s, 3
+     - 61 s, 2
+   * - tone (231 us)
+     - third attempt still running after 10 minutes
+     - third attempt still running after 10 minutes
+     - 398 s, 1
+     - third attempt still running after 10 minutes
+
+The eight trim samples took 390 to 1595 s each (four transients of 29 to
+60 us, with reruns of stopped transients). Every block bench (noise,
+stability, start-up) takes a few seconds.
 
 Wall time
 ---------
 
-WALL_TIME
+The clean-clone run of ``.ci/run`` with the faster build had not finished
+after 30 minutes, when three of the four tone runs were in their third
+attempt, so its wall time is not recorded here. With the stock build, which CI
+uses, the same work takes 3.3 to 3.7 times as long, which is well past both
+the 30-minute aim and the 120-minute limit of a CI run. No full CI run with
+the stock build was made. Cutting the reruns (the stops on a timestep too
+small) and raising the simulation rate are the first things to do; the run
+table above is the baseline.

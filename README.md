@@ -25,7 +25,39 @@ is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from transistor schematics (nothing is drawn or extracted yet),
+from the `signoff run` of 2026-12-21 in a clean clone with the faster ngspice
+build (doc/ci_time.rst), except where a cell says otherwise. Stability
+figures are the least margin over the loops of the bench.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| gain_error (%) | at most 3 | 1.21 | 1.47 | 1.48 | 0.35 | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 3.49 worst | | | | missed, pending |
+| offset_untrimmed (mV) | reported | 0.07 to 2.20 | | | | |
+| idle_current (uA) | at most 500 | 286 | | | | met |
+| efficiency (%) | at least 75 | 89.3 | 89.1 | 88.4 | 89.5 | met |
+| efficiency_stretch (%) | 85 (stretch) | 89.3 | 89.1 | 88.4 | 89.5 | met (stretch) |
+| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | met |
+| function_tt, 5 kHz tone error (%) | at most 3 | not finished | | | | not yet measured |
+| function, 5 kHz tone error (%) | at most 5 | not finished | not finished | 0.39 | not finished | met at slow_hot |
+| noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | met |
+| ota1_stability (deg) | at least 45 | 84.8 | 86.6 | 82.4 | 86.7 | met |
+| ota1_cm_stability (deg) | at least 45 | 71.2 | 74.1 | 76.6 | 65.0 | met |
+| ota2_stability (deg) | at least 45 | 92.2 | 92.0 | 92.5 | 91.9 | met |
+| ota2_cm_stability (deg) | at least 45 | 75.7 | 81.9 | 82.7 | 67.5 | met |
+| bias_stability (deg) | at least 45 | 68.4 | 70.1 | 74.9 | 61.1 | met |
+| bias_startup (us) | at most 20 | 0 | 0 | 0 | 0 | met |
+| thd, thd_stretch, model_agreement | | | | | | pending: the model is not built |
+| engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | pending: the trim engine is not built |
+
+The tone runs at tt, slow_cold and fast_cold stopped twice on a timestep too
+small and were still in their third attempt when this table was written. The
+trimmed offset misses because the offset rises about 10 mV/V with the supply:
+at 1.32 V every sample sits at +1.8 to +3.5 mV, while it stays within
+1.8 mV at 1.1 V, against the plan's 0.6 mV of drift. bias_startup is measured from the end of the 100 us
+supply ramp, and the master current is already within 2% of its final value
+then (0 us); from a 1 us ramp it settles in 2.2 to 5.6 us.
 
 ## Setting up and running
 
