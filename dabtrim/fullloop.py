@@ -10,13 +10,12 @@ cover the last window; a window outside the run fails.
 
 import argparse
 import os
-import sys
 from pathlib import Path
 
 from . import CARRIER_PERIOD
 from .measure import fundamental, pairs_per_period, period_average
 from .stream import modulate, pwl_points, schedule, write_source
-from .waveform import MeasureError, print_figure, read_table
+from .waveform import MeasureError, command, print_figure, read_table
 
 SEED = 1
 US = 1e-6
@@ -118,8 +117,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, print_figure, read_table
+from .waveform import MeasureError, command, print_figure, read_table
 
 
 def phase_margin(frequency, gain, above=1.0):
@@ -100,8 +100,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

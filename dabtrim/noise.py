@@ -13,13 +13,12 @@ load. Prints out_uvrms over 20 Hz to 10 kHz.
 
 import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .loop import rail_check, read_operating_point
-from .waveform import MeasureError, print_figure, read_table
+from .waveform import MeasureError, command, print_figure, read_table
 
 # Load of the specification: each side 100 uH (Q 20 at 625 kHz, 7.85 kohm
 # across it) behind the pin's 0.1 ohm and 1 nH; 80 nF and 36 ohm across.
@@ -89,8 +88,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from . import fullloop
-from .waveform import MeasureError
+from .waveform import MeasureError, command
 
 ROOT = Path(__file__).resolve().parents[1]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|singular matrix|no such vector|unknown subckt|"
@@ -93,8 +93,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

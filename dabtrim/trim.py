@@ -12,12 +12,11 @@ the last two step the supply from 1.1 to 1.32 V at 0 C and at 70 C.
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from .measure import period_average
 from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
-from .waveform import MeasureError, print_figure, read_table
+from .waveform import MeasureError, command, print_figure, read_table
 
 US = 1e-6
 ROOT = Path(__file__).resolve().parents[1]
@@ -170,8 +169,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -52,3 +53,12 @@ def print_figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value")
     print(f"{name} = {value:.{digits}g}")
+
+
+def command(main):
+    """Run a module's main; a MeasureError becomes one line on stderr and exit status 1."""
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -121,10 +121,11 @@ Operating point railed
 Full loop simulated at 7 us a CPU minute
    Each stream edge cost about 115 steps and each bridge edge about 640,
    because the 1 nH pins rang against the on-chip capacitance at several
-   hundred MHz with only 0.1 ohm of damping. Damping the decaps with a few ohms
-   of rppd halved the steps, and trtol = 50 halved them again while moving
-   13-period averages by 0.13 mV against trtol = 25. reltol = 1e-3 stopped on a
-   timestep too small, so it stays at 1e-4.
+   hundred MHz with only 0.1 ohm of damping. In a test deck, decaps damped by
+   a few ohms (ideal elements) halved the steps, and trtol = 50 halved them
+   again while moving 13-period averages by 0.13 mV against trtol = 25.
+   reltol = 1e-3 stopped on a timestep too small, so it stays at 1e-4. The
+   damped decaps built from rppd did not last (next entry).
 
 Runs stopped at comparator decisions
    With the rppd-damped decaps, whole-macro runs stopped on a timestep too
