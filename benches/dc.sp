@@ -11,7 +11,7 @@ vsupply supply 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm)
-tran 1n 62u
+tran 5n 62u
 let bridge = v(outp) - v(outm)
 wrdata dc.dat bridge
 .endc

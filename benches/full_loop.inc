@@ -3,8 +3,9 @@
 
 * The loop switches at every stream and bridge edge, so the step count sets the run time. We
 * use trapezoidal integration and a loose truncation-error factor (trtol 50 moved 13-period
-* averages by 0.13 mV against trtol 25 under gear). The 1 Gohm shunt on every node adds at
-* most about 1 nA at any node.
+* averages by 0.13 mV against trtol 25 under gear). The decks' 5 ns print step is also the
+* step limit; against 1 ns it halves the run time and moved the power averages by 0.02 %.
+* The 1 Gohm shunt on every node adds at most about 1 nA at any node.
 .options method=trap trtol=50 rshunt=1e9
 
 * supply pins, each through 0.1 ohm

@@ -11,7 +11,7 @@ vsupply supply 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xdut.drva) v(xdut.drvb) v(VSSA)
-tran 1n 26u
+tran 5n 26u
 * read against the macro's own ground, which moves with its 1 nH pin
 let compa = v(xdut.drva) - v(VSSA)
 let compb = v(xdut.drvb) - v(VSSA)

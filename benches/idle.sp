@@ -10,7 +10,7 @@ vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)
 set wr_singlescale
 set wr_vecnames
 save i(vsensa) i(vsensp)
-tran 1n 46u
+tran 5n 46u
 let supply_a = i(vsensa) + i(vsensp)
 wrdata idle.dat supply_a
 .endc

@@ -11,7 +11,7 @@ vsupply supply 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(supply) v(vref_s) i(vsensa) i(vsensp) i(vref) v(loadp) v(loadm)
-tran 1n 31u
+tran 5n 31u
 let supply_w = v(supply) * (i(vsensa) + i(vsensp)) - v(vref_s) * i(vref)
 let load_w = (v(loadp) - v(loadm))^2 / 36
 wrdata power.dat supply_w load_w

@@ -1,12 +1,12 @@
 """Whole-macro benches as signoff command benches, with retries on a collapsed timestep.
 
-    python3 -m dabtrim.run BENCH
+    python3 -m dabtrim.run BENCH [--attempts N]
 
 Builds $SIGNOFF_DIR/run.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 benches/BENCH.sp (its includes read in), runs ngspice and prints the figures of
 dabtrim.fullloop. A run that stops on a timestep too small is run again with
-the next of ATTEMPTS (solver, integration method, step limit); any other
-error, or a stop in the last attempt, fails the bench.
+the next of ATTEMPTS (solver, integration method, step limit), up to N
+attempts; any other error, or a stop in the last attempt, fails the bench.
 """
 
 import os
@@ -40,7 +40,9 @@ def deck_lines(path, seen=()):
             yield line
 
 
-ATTEMPTS = [("", "trap", ""), ("klu", "trap", ""), ("klu", "gear", "0.2n"), ("", "gear", "0.2n"), ("klu", "gear", "0.1n")]
+# Every attempt keeps the deck's own step or a step limit near it. Smaller limits (0.1 to
+# 0.2 ns) also get past a stop, but run four to eight times longer than the first attempt.
+ATTEMPTS = [("", "trap", ""), ("klu", "trap", ""), ("klu", "gear", "2n")]
 
 
 def variant(lines, solver, method, limit):
@@ -60,9 +62,9 @@ def variant(lines, solver, method, limit):
         raise MeasureError("the deck has no transient of the form 'tran STEP STOP'")
 
 
-def simulate(folder, bench, header, netlist, retry=True):
+def simulate(folder, bench, header, netlist, count=len(ATTEMPTS)):
     body = list(deck_lines(ROOT / "benches" / f"{bench}.sp"))
-    attempts = [list(variant(body, *settings)) for settings in (ATTEMPTS if retry else ATTEMPTS[:1])]
+    attempts = [list(variant(body, *settings)) for settings in ATTEMPTS[:count]]
     for number, lines in enumerate(attempts, 1):
         deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
         (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -82,12 +84,18 @@ def simulate(folder, bench, header, netlist, retry=True):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    count = len(ATTEMPTS)
+    if len(argv) == 3 and argv[1] == "--attempts" and argv[2].isdigit():
+        count = int(argv[2])
+        argv = argv[:1]
+        if not 1 <= count <= len(ATTEMPTS):
+            raise MeasureError(f"the attempt count must be 1 to {len(ATTEMPTS)}")
     if len(argv) != 1 or argv[0] not in ("dc", "idle", "power", "fullscale", "tone"):
-        raise MeasureError("usage: python3 -m dabtrim.run dc|idle|power|fullscale|tone")
+        raise MeasureError("usage: python3 -m dabtrim.run dc|idle|power|fullscale|tone [--attempts N]")
     folder, header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST"))
     if not (folder and header and netlist):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    attempts = simulate(Path(folder), argv[0], header, netlist)
+    attempts = simulate(Path(folder), argv[0], header, netlist, count)
     print(f"attempts = {attempts}")
     return fullloop.main([argv[0], folder])
 

@@ -108,15 +108,15 @@ def transient(simulator, name, temperature, supply, second_supply=None, windows=
     stop = STOP if windows == 2 else SINGLE_STOP
     setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]", "save v(outp) v(outm)"]
     finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
-    # A transient that stops on a timestep too small runs again with gear integration and a
-    # 0.2 ns, then a 0.1 ns step limit.
-    for limit in ("", " 0 0.2n", " 0 0.1n"):
+    # A transient that stops on a timestep too small runs once more with gear integration
+    # and a 2 ns step limit.
+    for limit in ("", " 0 2n"):
         method = ["option method=gear"] if limit else []
         try:
-            simulator.run(setup + method + [f"tran 1n {stop:.6e}{limit}", "option method=trap"] + finish)
+            simulator.run(setup + method + [f"tran 5n {stop:.6e}{limit}", "option method=trap"] + finish)
             break
         except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or limit == " 0 0.1n":
+            if "timestep too small" not in str(error).lower() or limit == " 0 2n":
                 raise
             print(f"# {name}: the transient stopped on a timestep too small; running it again")
     table = read_table(simulator.folder / f"{name}.dat", ["bridge"])

@@ -42,3 +42,10 @@ def test_unknown_bench_and_missing_environment_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         main(["dc"])
+
+
+def test_attempt_count_out_of_range_fails():
+    with pytest.raises(MeasureError):
+        main(["tone", "--attempts", "0"])
+    with pytest.raises(MeasureError):
+        main(["tone", "--attempts", str(len(ATTEMPTS) + 1)])
