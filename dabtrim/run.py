@@ -1,12 +1,12 @@
-"""Whole-macro benches as signoff command benches, with retries on a collapsed timestep.
+"""Whole-macro benches as signoff command benches, with retries past a collapsed timestep.
 
     python3 -m dabtrim.run BENCH [--attempts N]
 
 Builds $SIGNOFF_DIR/run.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 benches/BENCH.sp (its includes read in), runs ngspice and prints the figures of
-dabtrim.fullloop. A run that stops on a timestep too small is run again with
-the next of ATTEMPTS (solver, integration method, step limit), up to N
-attempts; any other error, or a stop in the last attempt, fails the bench.
+dabtrim.fullloop. A run that stops on a timestep too small is run again, up to
+N attempts in all, with a breakpoint just after each time it stopped at; any
+other error, or a stop in the last attempt, fails the bench.
 """
 
 import os
@@ -40,56 +40,67 @@ def deck_lines(path, seen=()):
             yield line
 
 
-# Every attempt keeps the deck's own step or a step limit near it. Smaller limits (0.1 to
-# 0.2 ns) also get past a stop, but run four to eight times longer than the first attempt.
-ATTEMPTS = [("", "trap", ""), ("klu", "trap", ""), ("klu", "gear", "2n")]
+ATTEMPTS = 6
+# A stop comes from the first Newton attempt of a long step across a comparator decision
+# (see doc/design_notes.rst). Runs are repeatable, so the next attempt follows the same
+# steps up to the stop, and a breakpoint 50 ps after it makes that step a short one.
+NUDGE = 50e-12
+STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
 
 
-def variant(lines, solver, method, limit):
-    """The deck with another solver, integration method and step limit for its transient."""
+def with_breakpoints(lines, times):
+    """The deck with a silent source whose PWL corners sit just after the given times."""
     found = False
     for line in lines:
-        match = re.match(r"(\s*tran\s+\S+\s+\S+)\s*$", line, re.I)
-        if match:
+        if re.match(r"\s*tran\s+\S+\s+\S+", line, re.I):
             found = True
-            yield f"{match[1]} 0 {limit}" if limit else line
-        elif line.lower().startswith(".options"):
-            line = re.sub(r"method=\w+", f"method={method}", line)
-            yield f"{line} {solver}" if solver else line
-        else:
-            yield line
+        if line.strip().lower() == ".control" and times:
+            corners = " ".join(f"{time + NUDGE:.9e} 0" for time in sorted(times))
+            yield f"vnudge nudge 0 PWL(0 0 {corners})"
+            yield "rnudge nudge 0 1k"
+        yield line
     if not found:
         raise MeasureError("the deck has no transient of the form 'tran STEP STOP'")
 
 
-def simulate(folder, bench, header, netlist, count=len(ATTEMPTS)):
+def stop_time(log):
+    """The time a run stopped at on a timestep too small."""
+    match = STOP_TIME.search(log)
+    if not match:
+        raise MeasureError("the run stopped on a timestep too small without giving the time")
+    return float(match[1])
+
+
+def simulate(folder, bench, header, netlist, count=ATTEMPTS):
     body = list(deck_lines(ROOT / "benches" / f"{bench}.sp"))
-    attempts = [list(variant(body, *settings)) for settings in ATTEMPTS[:count]]
-    for number, lines in enumerate(attempts, 1):
-        deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
+    stops = []
+    for number in range(1, count + 1):
+        deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *with_breakpoints(body, stops), ".end"]
         (folder / "run.sp").write_text("\n".join(deck) + "\n")
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"run{number}.log").write_text(log)
-        if found := ERRORS.search(log):
-            if not (COLLAPSE.search(log) and number < len(attempts)):
-                raise MeasureError(f"ngspice: {found.group(0).strip()} (attempt {number}); see run{number}.log")
-            print(f"# attempt {number} stopped on a timestep too small; running it again")
+        collapsed = COLLAPSE.search(log)
+        found = ERRORS.search(log)
+        if collapsed and number < count:
+            stops.append(stop_time(log))
+            print(f"# attempt {number} stopped on a timestep too small at {stops[-1] * 1e6:.4f} us; running it again")
             continue
-        if COLLAPSE.search(log):
-            raise MeasureError(f"ngspice: timestep too small (attempt {number}); see run{number}.log")
+        if found or collapsed:
+            reason = found.group(0).strip() if found else "timestep too small"
+            raise MeasureError(f"ngspice: {reason} (attempt {number}); see run{number}.log")
         return number
     raise MeasureError("no attempt finished")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    count = len(ATTEMPTS)
+    count = ATTEMPTS
     if len(argv) == 3 and argv[1] == "--attempts" and argv[2].isdigit():
         count = int(argv[2])
         argv = argv[:1]
-        if not 1 <= count <= len(ATTEMPTS):
-            raise MeasureError(f"the attempt count must be 1 to {len(ATTEMPTS)}")
+        if not 1 <= count <= 20:
+            raise MeasureError("the attempt count must be 1 to 20")
     if len(argv) != 1 or argv[0] not in ("dc", "idle", "power", "fullscale", "tone"):
         raise MeasureError("usage: python3 -m dabtrim.run dc|idle|power|fullscale|tone [--attempts N]")
     folder, header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST"))

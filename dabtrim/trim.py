@@ -15,6 +15,7 @@ import subprocess
 from pathlib import Path
 
 from .measure import period_average
+from .run import NUDGE, stop_time
 from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
 from .waveform import MeasureError, command, print_figure, read_table
 
@@ -31,6 +32,7 @@ SWITCH = SETTLE + WINDOW + 0.2 * US
 SECOND = SWITCH + 5 * US
 STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
+TRIES = 5
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector", re.I | re.M)
 
@@ -56,7 +58,8 @@ def deck(header, netlist):
              f'.include "{ROOT / "cells" / "dabtrim.spice"}"', f'.include "{ROOT / "benches" / "full_loop.inc"}"',
              ".param density=0.5", f'.include "{ROOT / "benches" / "settled_start.inc"}"',
              f"vsupply supply 0 PWL({supply_points(TRIM_SUPPLY)})",
-             "vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)"]
+             "vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)",
+             "vnudge nudge 0 PWL(0 0 1 0)", "rnudge nudge 0 1k"]
     for bit, points in zip(reversed(range(6)), bit_points(32)):
         lines += [f"vtrimbit{bit} trimbit{bit} 0 PWL({points})", f"btrim{bit} trim{bit}_s 0 v=v(trimbit{bit})*v(supply)",
                   f"rtrim{bit} trim{bit}_s TRIM{bit} 100"]
@@ -72,6 +75,7 @@ class Simulator:
         self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.batch = 0
+        self.output = ""
 
     def run(self, commands):
         self.batch += 1
@@ -86,7 +90,7 @@ class Simulator:
             text.append(line)
         else:
             raise MeasureError(f"ngspice stopped during batch {self.batch}; see trim.log")
-        output = "".join(text)
+        output = self.output = "".join(text)
         if found := ERRORS.search(output):
             raise MeasureError(f"ngspice: {found.group(0).strip()} in batch {self.batch}; see trim.log")
         return output
@@ -108,17 +112,20 @@ def transient(simulator, name, temperature, supply, second_supply=None, windows=
     stop = STOP if windows == 2 else SINGLE_STOP
     setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]", "save v(outp) v(outm)"]
     finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
-    # A transient that stops on a timestep too small runs once more with gear integration
-    # and a 2 ns step limit.
-    for limit in ("", " 0 2n"):
-        method = ["option method=gear"] if limit else []
+    # A transient that stops on a timestep too small runs again with a breakpoint just after
+    # each stop, as in dabtrim.run.
+    stops = []
+    while True:
+        corners = " ".join(f"{time + NUDGE:.9e} 0" for time in sorted(stops))
+        nudge = [f"alter @vnudge[pwl] = [ 0 0 {corners} 1 0 ]"]
         try:
-            simulator.run(setup + method + [f"tran 5n {stop:.6e}{limit}", "option method=trap"] + finish)
+            simulator.run(setup + nudge + [f"tran 5n {stop:.6e}"] + finish)
             break
         except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or limit == " 0 2n":
+            if "timestep too small" not in str(error).lower() or len(stops) + 1 >= TRIES:
                 raise
-            print(f"# {name}: the transient stopped on a timestep too small; running it again")
+            stops.append(stop_time(simulator.output))
+            print(f"# {name}: the transient stopped on a timestep too small at {stops[-1] * 1e6:.4f} us; running it again")
     table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
     return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
 

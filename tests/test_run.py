@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from dabtrim.run import ATTEMPTS, deck_lines, main, variant
+from dabtrim.run import deck_lines, main, stop_time, with_breakpoints
 from dabtrim.waveform import MeasureError
 
 
@@ -13,22 +13,26 @@ def test_includes_read_in_without_title_or_end():
     assert ".end" not in lines and ".endc" in lines
 
 
-def test_variants_change_solver_and_step():
-    lines = list(variant(deck_lines(CASES / "deck_top.sp"), "", "trap", ""))
-    assert "tran 1n 31u" in lines
-    assert ".options method=trap trtol=50 rshunt=1e9" in lines
-    lines = list(variant(deck_lines(CASES / "deck_top.sp"), "klu", "gear", "0.2n"))
-    assert "tran 1n 31u 0 0.2n" in lines
-    assert ".options method=gear trtol=50 rshunt=1e9 klu" in lines
+def test_breakpoints_go_before_the_control_block_in_time_order():
+    lines = list(deck_lines(CASES / "deck_top.sp"))
+    assert list(with_breakpoints(lines, [])) == lines
+    nudged = list(with_breakpoints(lines, [2e-6, 1e-6]))
+    source = nudged.index("vnudge nudge 0 PWL(0 0 1.000050000e-06 0 2.000050000e-06 0)")
+    assert nudged[source + 1] == "rnudge nudge 0 1k"
+    assert nudged[source + 2] == ".control"
+    assert len(nudged) == len(lines) + 2
 
 
-def test_every_attempt_differs():
-    assert len(set(ATTEMPTS)) == len(ATTEMPTS) >= 3
-
-
-def test_variant_needs_a_transient():
+def test_breakpoints_need_a_transient():
     with pytest.raises(MeasureError):
-        list(variant(["op", ".options method=trap"], "", "gear", "0.2n"))
+        list(with_breakpoints(["op", ".control", ".endc"], [1e-6]))
+
+
+def test_stop_time_read_from_the_log():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 2.61034e-06, timestep = 2.5e-20: trouble with node "vdda"'
+    assert stop_time(log) == pytest.approx(2.61034e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        stop_time("doAnalyses: TRAN:  Timestep too small")
 
 
 def test_self_include_fails():
@@ -48,4 +52,4 @@ def test_attempt_count_out_of_range_fails():
     with pytest.raises(MeasureError):
         main(["tone", "--attempts", "0"])
     with pytest.raises(MeasureError):
-        main(["tone", "--attempts", str(len(ATTEMPTS) + 1)])
+        main(["tone", "--attempts", "21"])
