@@ -140,14 +140,38 @@ Runs stopped at comparator decisions
    for, runs at 31 and 62 us finished first time at about 30 us a CPU minute
    (faster build). The whole-macro benches therefore feed each pin through
    0.1 ohm only, the VDDA and VREF decaps were dropped and the bridge decap is
-   undamped again. Stops still come about once in 50 to 200 us, more often at
-   fast_cold, with any integration method, solver, node shunt or added wire
-   load that was tried, and with ideal resistors in place of rppd or the first
-   comparator in place of the present one. Their cause is not known; one
-   suspect is the lack of junction voltage limiting in the OSDI build of the
-   PSP model. A run that stops is therefore run again with the KLU solver,
-   then with gear integration and a 0.2 ns or 0.1 ns step limit, five attempts
-   in all. The fullscale bench reads the comparator outputs against VSSA.
+   undamped again. Stops still came about once in 50 to 200 us at a 1 ns step
+   limit and once in 10 to 45 us at 5 ns, with every integration method,
+   solver, truncation-error factor, node shunt and wire load that was tried.
+   The fullscale bench reads the comparator outputs against VSSA.
+
+Cause of the stops
+   We compiled a one-terminal probe with OpenVAF that prints any node voltage
+   beyond 3 V at each model evaluation and put one on every node. As a
+   decision starts, the first Newton iteration of a long step (5 to 20 ns,
+   chosen while the comparator input was still quiet) linearises the
+   comparator's gates, the bridge drivers and the bridge at once, and the
+   solution throws their nodes to tens of volts, sometimes far further. The
+   PSP model of this build has no voltage limiting, and it returns NaN beyond
+   about 1e6 V (a PMOS drain at 1e6 V in an operating point gives NaN).
+   ngspice then cuts the step but starts the next Newton attempt from the last
+   iterate, as its transient loop in the public source does, so every smaller
+   step fails too and the run stops on a timestep too small, reported at the
+   first node of the list (VDDA). With the bridge replaced by ideal switches,
+   or with diode clamps on every node inside the cells, runs still stopped at
+   the same decisions, so the clamps and the bridge are not the cure.
+
+   Runs are repeatable, and a run repeated with a breakpoint 50 ps after the
+   stop follows the same steps up to it and then takes a short step into the
+   decision. Three of three repeats passed the decision that had stopped them.
+   The whole-macro benches and the trim bench now repeat a stopped run that
+   way, with one more breakpoint for each stop, up to six runs (five
+   transients for trim). A sensor source that forces short steps near the
+   comparator's trip point through the truncation-error control, and lower
+   truncation-error factors, only moved the stops, and a sensor strong enough
+   to pass them cost as much as a 1 ns step limit. The decks use a 5 ns step
+   limit, except the tone bench, which keeps 1 ns: its 231 us run would stop
+   about nine times at 5 ns and two at 1 ns.
 
 Decision flipped back 25 ns after the bridge edge
    Without the pin inductors, a decision at 90% of full scale flipped back

@@ -71,3 +71,31 @@ names the bench or test that now covers the case, or the part that will.
      - medium
      - The input assistant comes from a VREF/R replica.
      - integrator bench, which prints the assistance error
+
+A second reading of the plan and the specification, again without
+simulation, gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Assistants steered with the wrong polarity: OTA1 must then supply
+       about 13 uA per side instead of under 10% of 6.6 uA, and its virtual
+       grounds jump at every stream and bridge edge. That error is the
+       distortion the assistants exist to remove, but no parameter of the
+       planned model describes it, so model_thd would not move, while DC
+       gain, tone amplitude and DC agreement on transistors hide it behind
+       the outer loop.
+     - high
+     - The model's first integrator takes the virtual-ground error charge
+       per edge, against stream state, bridge state and output level, from
+       an integrator bench with its assistants switching at each corner.
+     - pending with the model (``model_assist_charge`` in signoff/pending);
+       on transistors the integrator bench already prints the assistance
+       error
