@@ -76,7 +76,16 @@ class Session:
         self.library.ngSpice_SetBkpt.restype = c_bool
         self.library.ngGet_Vec_Info.argtypes = [c_char_p]
         self.library.ngGet_Vec_Info.restype = POINTER(_Vector)
+        # The library does not read the start-up file that signoff points ngspice to, so its
+        # lines (OSDI models, one thread) are run here.
+        init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+        if not init.is_file():
+            raise MeasureError(f"no ngspice start-up file at {init}")
+        self.library.ngSpice_nospiceinit()
         self.library.ngSpice_Init(*self.callbacks[:3], None, None, self.callbacks[3], None)
+        for line in init.read_text().splitlines():
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
         self.command(f"source {deck}")
 
     def _print(self, text, ident, user):
