@@ -77,11 +77,11 @@ class Session:
         self.library.ngGet_Vec_Info.argtypes = [c_char_p]
         self.library.ngGet_Vec_Info.restype = POINTER(_Vector)
         # The library does not read the start-up file that signoff points ngspice to, so its
-        # lines (OSDI models, one thread) are run here.
+        # lines (OSDI models, one thread) are run here. Declining the library's own search for
+        # a start-up file (ngSpice_nospiceinit) crashed it.
         init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
         if not init.is_file():
             raise MeasureError(f"no ngspice start-up file at {init}")
-        self.library.ngSpice_nospiceinit()
         self.library.ngSpice_Init(*self.callbacks[:3], None, None, self.callbacks[3], None)
         for line in init.read_text().splitlines():
             if line.strip() and not line.lstrip().startswith("*"):
