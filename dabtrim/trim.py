@@ -2,20 +2,18 @@
 
     python3 -m dabtrim.trim
 
-Runs from signoff as a command bench. All four transients run in one ngspice
-process, driven through its pipe mode, so they share one mismatch draw: the
+Runs from signoff as a command bench. All four transients run on one circuit
+loaded into ngspice (dabtrim.session), so they share one mismatch draw: the
 first steps TRIM from 16 to 48 for the offset and the DAC step, the search
 picks the code by the trim engine's rule, the second measures that code, and
 the last two step the supply from 1.1 to 1.32 V at 0 C and at 70 C.
 """
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 from .measure import period_average
-from .run import NUDGE, stop_time
+from .session import Session, supervised
 from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
 from .waveform import MeasureError, command, print_figure, read_table
 
@@ -32,9 +30,7 @@ SWITCH = SETTLE + WINDOW + 0.2 * US
 SECOND = SWITCH + 5 * US
 STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
-TRIES = 5
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector", re.I | re.M)
 
 
 def bit_points(code, later=None, at=SWITCH):
@@ -58,49 +54,11 @@ def deck(header, netlist):
              f'.include "{ROOT / "cells" / "dabtrim.spice"}"', f'.include "{ROOT / "benches" / "full_loop.inc"}"',
              ".param density=0.5", f'.include "{ROOT / "benches" / "settled_start.inc"}"',
              f"vsupply supply 0 PWL({supply_points(TRIM_SUPPLY)})",
-             "vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)",
-             "vnudge nudge 0 PWL(0 0 1 0)", "rnudge nudge 0 1k"]
+             "vdinbits dinbits 0 PULSE(0 1 0 1n 1n 47.828125n 97.65625n)"]
     for bit, points in zip(reversed(range(6)), bit_points(32)):
         lines += [f"vtrimbit{bit} trimbit{bit} 0 PWL({points})", f"btrim{bit} trim{bit}_s 0 v=v(trimbit{bit})*v(supply)",
                   f"rtrim{bit} trim{bit}_s TRIM{bit} 100"]
     return "\n".join(lines + [".end"]) + "\n"
-
-
-class Simulator:
-    """ngspice in pipe mode; every command batch ends on a marker line."""
-
-    def __init__(self, folder, deck_path):
-        self.folder = folder
-        self.log = open(folder / "trim.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.batch = 0
-        self.output = ""
-
-    def run(self, commands):
-        self.batch += 1
-        marker = f"batch_{self.batch}_done"
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            text.append(line)
-        else:
-            raise MeasureError(f"ngspice stopped during batch {self.batch}; see trim.log")
-        output = self.output = "".join(text)
-        if found := ERRORS.search(output):
-            raise MeasureError(f"ngspice: {found.group(0).strip()} in batch {self.batch}; see trim.log")
-        return output
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait(timeout=60)
-        self.log.close()
 
 
 def alter_code(code, later=None):
@@ -112,45 +70,34 @@ def transient(simulator, name, temperature, supply, second_supply=None, windows=
     stop = STOP if windows == 2 else SINGLE_STOP
     setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]", "save v(outp) v(outm)"]
     finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
-    # A transient that stops on a timestep too small runs again with a breakpoint just after
-    # each stop, as in dabtrim.run.
-    stops = []
-    while True:
-        corners = " ".join(f"{time + NUDGE:.9e} 0" for time in sorted(stops))
-        nudge = [f"alter @vnudge[pwl] = [ 0 0 {corners} 1 0 ]"]
-        try:
-            simulator.run(setup + nudge + [f"tran 5n {stop:.6e}"] + finish)
-            break
-        except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or len(stops) + 1 >= TRIES:
-                raise
-            stops.append(stop_time(simulator.output))
-            print(f"# {name}: the transient stopped on a timestep too small at {stops[-1] * 1e6:.4f} us; running it again")
-    table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
+    for line in setup + [f"tran 5n {stop:.6e}"] + finish:
+        simulator.command(line)
+    table = read_table(Path(simulator.folder) / f"{name}.dat", ["bridge"])
     return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
 
 
 def trim_sample(folder, header, netlist):
     folder = Path(folder)
     (folder / "trim.sp").write_text(deck(header, netlist))
-    simulator = Simulator(folder, folder / "trim.sp")
-    try:
-        simulator.run(["set wr_singlescale", "set wr_vecnames"])
+    os.chdir(folder)
+    simulator = Session(folder, folder / "trim.sp")
+    for line in ["set wr_singlescale", "set wr_vecnames"]:
+        simulator.command(line)
 
-        # offset and DAC step at 27 C, 1.2 V
-        simulator.run(alter_code(LOW_CODE, HIGH_CODE))
-        low, high = transient(simulator, "step", TRIM_TEMP, TRIM_SUPPLY)
-        offset_at, step = linear_offset(low, high)
-        code = search(offset_at, TRIM_SUPPLY)
+    # offset and DAC step at 27 C, 1.2 V
+    for line in alter_code(LOW_CODE, HIGH_CODE):
+        simulator.command(line)
+    low, high = transient(simulator, "step", TRIM_TEMP, TRIM_SUPPLY)
+    offset_at, step = linear_offset(low, high)
+    code = search(offset_at, TRIM_SUPPLY)
 
-        # the chosen code, then held over supply and temperature
-        simulator.run(alter_code(code))
-        trimmed = transient(simulator, "trimmed", TRIM_TEMP, TRIM_SUPPLY, windows=1)
-        held = []
-        for temperature, first, second in HELD:
-            held += transient(simulator, f"held_{temperature:g}c", temperature, first, second)
-    finally:
-        simulator.close()
+    # the chosen code, then held over supply and temperature
+    for line in alter_code(code):
+        simulator.command(line)
+    trimmed = transient(simulator, "trimmed", TRIM_TEMP, TRIM_SUPPLY, windows=1)
+    held = []
+    for temperature, first, second in HELD:
+        held += transient(simulator, f"held_{temperature:g}c", temperature, first, second)
 
     untrimmed = offset_at(32)
     return {"untrimmed": untrimmed, "step": step, "code": code, "count": count(offset_at(code), TRIM_SUPPLY),
@@ -163,7 +110,10 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    result = trim_sample(folder, header, netlist)
+    return supervised(lambda: report(trim_sample(folder, header, netlist)), folder)
+
+
+def report(result):
     print_figure("untrimmed_mv", abs(result["untrimmed"]) * 1e3)
     print_figure("untrimmed_signed_mv", result["untrimmed"] * 1e3)
     print_figure("step_mv", result["step"] * 1e3)

@@ -1,7 +1,8 @@
 import pytest
 
 from conftest import CASES
-from dabtrim.run import deck_lines, main, stop_time, with_breakpoints
+from dabtrim.run import deck_lines, main, split_control
+from dabtrim.session import seconds, stop_time
 from dabtrim.waveform import MeasureError
 
 
@@ -13,19 +14,26 @@ def test_includes_read_in_without_title_or_end():
     assert ".end" not in lines and ".endc" in lines
 
 
-def test_breakpoints_go_before_the_control_block_in_time_order():
-    lines = list(deck_lines(CASES / "deck_top.sp"))
-    assert list(with_breakpoints(lines, [])) == lines
-    nudged = list(with_breakpoints(lines, [2e-6, 1e-6]))
-    source = nudged.index("vnudge nudge 0 PWL(0 0 1.000050000e-06 0 2.000050000e-06 0)")
-    assert nudged[source + 1] == "rnudge nudge 0 1k"
-    assert nudged[source + 2] == ".control"
-    assert len(nudged) == len(lines) + 2
+def test_control_block_split_from_the_netlist():
+    netlist, control = split_control(deck_lines(CASES / "deck_top.sp"))
+    assert "r1 supply 0 1k" in netlist and "vsupply supply 0 1.2" in netlist
+    assert control == ["tran 1n 31u"]
+    assert ".control" not in netlist and ".endc" not in netlist
 
 
-def test_breakpoints_need_a_transient():
+def test_control_block_needs_a_transient_and_an_end():
     with pytest.raises(MeasureError):
-        list(with_breakpoints(["op", ".control", ".endc"], [1e-6]))
+        split_control(["r1 a 0 1k", ".control", "op", ".endc"])
+    with pytest.raises(MeasureError):
+        split_control(["r1 a 0 1k", ".control", "tran 1n 2u"])
+
+
+def test_spice_times_read_with_their_suffix():
+    assert seconds("231u") == pytest.approx(231e-6)
+    assert seconds("5n") == pytest.approx(5e-9)
+    assert seconds("2.5e-6") == pytest.approx(2.5e-6)
+    with pytest.raises(MeasureError):
+        seconds("later")
 
 
 def test_stop_time_read_from_the_log():
@@ -46,10 +54,3 @@ def test_unknown_bench_and_missing_environment_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         main(["dc"])
-
-
-def test_attempt_count_out_of_range_fails():
-    with pytest.raises(MeasureError):
-        main(["tone", "--attempts", "0"])
-    with pytest.raises(MeasureError):
-        main(["tone", "--attempts", "21"])
