@@ -163,15 +163,18 @@ Cause of the stops
 
    Runs are repeatable, and a run repeated with a breakpoint 50 ps after the
    stop follows the same steps up to it and then takes a short step into the
-   decision. Three of three repeats passed the decision that had stopped them.
-   The whole-macro benches and the trim bench now repeat a stopped run that
-   way, with one more breakpoint for each stop, up to six runs (five
-   transients for trim). A sensor source that forces short steps near the
-   comparator's trip point through the truncation-error control, and lower
-   truncation-error factors, only moved the stops, and a sensor strong enough
-   to pass them cost as much as a 1 ns step limit. The decks use a 5 ns step
-   limit, except the tone bench, which keeps 1 ns: its 231 us run would stop
-   about nine times at 5 ns and two at 1 ns.
+   decision. Three of three repeats passed the decision that had stopped them,
+   but a repeat from the start costs the whole run again, and at a 5 ns step
+   limit the stops came every 10 to 40 us. The benches therefore load ngspice
+   as a library (``dabtrim/session.py``) and run each transient in 5 us
+   segments. At each segment boundary the process forks, the child runs on,
+   and the parent keeps the paused simulation; a child that stops is replaced
+   by another one from the boundary, with a breakpoint just after each stop.
+   A stop then costs at most 5 us of simulation. A sensor source that forces
+   short steps near the comparator's trip point through the truncation-error
+   control, and lower truncation-error factors, only moved the stops, and a
+   sensor strong enough to pass them cost as much as a 1 ns step limit. All
+   whole-macro decks use a 5 ns step limit.
 
 Decision flipped back 25 ns after the bridge edge
    Without the pin inductors, a decision at 90% of full scale flipped back

@@ -61,8 +61,9 @@ then (0 us); from a 1 us ramp it settles in 2.2 to 5.6 us.
 
 ## Setting up and running
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 PDK
-under `$PDK_ROOT`, Python 3 with numpy and pytest, and make. `signoff` is the
+The project needs the `signoff` command, ngspice 45 and its shared library
+(`libngspice.so.0`) with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
+numpy and pytest, and make. `signoff` is the
 project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -94,7 +95,7 @@ designing. CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | Bench | Row | What it runs |
 |---|---|---|
 | dc | gain_error | whole macro at densities 0.25 then 0.75 from a settled start, bridge averages over 13 carrier periods each |
-| trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, four transients in one ngspice process (see below) |
+| trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, four transients on one loaded circuit (see below) |
 | idle | idle_current | whole macro from a supply ramp with the idle stream 0101..., supply current over 13 periods |
 | power | efficiency | steady 8 mW (density 0.798), load power over supply power including VREF |
 | fullscale | one_pulse_per_period | density 0.95, transition pairs of both comparator outputs in each of 13 periods |
@@ -114,22 +115,24 @@ the ringing made ngspice stop on a timestep too small at comparator decisions
 (see doc/design_notes.rst). The bridge keeps its 97 pF of rail decoupling.
 
 The dc, idle, power, fullscale and tone benches run their decks through
-`python3 -m dabtrim.run`, a signoff command bench that builds the deck from
-signoff's header and netlist, runs ngspice and prints the figures. A run that
-stops on a timestep too small is run again with the KLU solver, then with gear
-integration and a 0.2 ns or 0.1 ns step limit (five attempts in all, listed in
-`dabtrim/run.py`), and the figures say how many attempts it took; any other
-error, or a stop in the last attempt, fails the bench. The trim
-bench reruns a stopped transient in the same process with gear integration and
-a 0.2 ns, then a 0.1 ns step limit. Whole-macro runs at a steady density
-start from `benches/settled_start.inc`, which holds the integrators, carrier
-and bridge at their steady levels for the operating point.
+`python3 -m dabtrim.run`, a signoff command bench that builds the netlist from
+signoff's header and cells, loads it into the ngspice shared library and runs
+the deck's control lines. Whole-macro transients stop now and then on a
+timestep too small at a comparator decision, because the first Newton
+iteration of a long step there sends nodes far outside the rails and the PSP
+model returns NaN (doc/design_notes.rst). `dabtrim/session.py` therefore runs
+each transient in 5 us segments and forks the process at every segment
+boundary. A segment that stops is run again from its boundary with a
+breakpoint just after the stop, up to six times, so a stop costs at most one
+segment. Any other error fails the bench. Whole-macro runs at a steady
+density start from `benches/settled_start.inc`, which holds the integrators,
+carrier and bridge at their steady levels for the operating point.
 
 The trim bench does not use the trim engine yet, since the engine is not built.
 It applies the engine's rule in Python instead: from the offsets measured at
 codes 16 and 48 it predicts each trial code's count over 8192 cycles and keeps
-a bit while that count is at most +4. The four transients of a sample run in
-one ngspice process in pipe mode, so they share one mismatch draw.
+a bit while that count is at most +4. The four transients of a sample run on
+one loaded circuit, so they share one mismatch draw.
 
 ## Open items
 
