@@ -20,6 +20,7 @@ from pathlib import Path
 from .waveform import MeasureError
 
 SEGMENT = 5e-6
+FIRST = 1e-9
 TRIES = 6
 # A stop comes from the first Newton attempt of a long step across a comparator decision
 # (see doc/design_notes.rst). A resumed simulation repeats the same steps up to the stop,
@@ -122,14 +123,17 @@ class Session:
     def transient(self, line):
         """Runs a tran command in segments, forking at each boundary (see the module's text)."""
         final = seconds(TRAN.match(line)[2])
-        boundary, started = 0.0, False
-        while True:
-            boundary = min(boundary + SEGMENT, final)
-            started = self._segment(line, boundary, final, started)
+        # Breakpoints only take hold in a transient that has started, so the first segment is
+        # a single nanosecond.
+        boundaries = [min(FIRST, final)] + [min(SEGMENT * count, final) for count in range(1, int(final / SEGMENT) + 2)]
+        started, start = False, 0.0
+        for boundary in sorted(set(boundaries)):
+            started = self._segment(line, start, boundary, final, started)
             if boundary >= final:
                 return ""
+            start = boundary
 
-    def _segment(self, line, boundary, final, started):
+    def _segment(self, line, start, boundary, final, started):
         stops = []
         while True:
             sys.stdout.flush()
@@ -166,7 +170,7 @@ class Session:
             if message.startswith("collapsed") and len(stops) + 1 < TRIES:
                 stops.append(float(message.split()[1]))
                 print(f"# the transient stopped on a timestep too small at {stops[-1] * 1e6:.4f} us; "
-                      f"going on from {self.time() * 1e6:.1f} us with a breakpoint after it", flush=True)
+                      f"going on from {start * 1e6:.1f} us with a breakpoint after it", flush=True)
                 continue
             raise MeasureError(f"ngspice: {message or 'the simulation process died'} (try {len(stops) + 1} of "
                                f"the segment to {boundary * 1e6:.1f} us); see spice.log")
