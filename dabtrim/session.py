@@ -19,7 +19,7 @@ from pathlib import Path
 
 from .waveform import MeasureError
 
-SEGMENT = 5e-6
+SEGMENT = 2e-6
 FIRST = 1e-9
 TRIES = 6
 # A stop comes from the first Newton attempt of a long step across a comparator decision

@@ -166,11 +166,11 @@ Cause of the stops
    decision. Three of three repeats passed the decision that had stopped them,
    but a repeat from the start costs the whole run again, and at a 5 ns step
    limit the stops came every 10 to 40 us. The benches therefore load ngspice
-   as a library (``dabtrim/session.py``) and run each transient in 5 us
+   as a library (``dabtrim/session.py``) and run each transient in 2 us
    segments. At each segment boundary the process forks, the child runs on,
    and the parent keeps the paused simulation; a child that stops is replaced
    by another one from the boundary, with a breakpoint just after each stop.
-   A stop then costs at most 5 us of simulation. A sensor source that forces
+   A stop then costs at most 2 us of simulation. A sensor source that forces
    short steps near the comparator's trip point through the truncation-error
    control, and lower truncation-error factors, only moved the stops, and a
    sensor strong enough to pass them cost as much as a 1 ns step limit. All

@@ -121,7 +121,7 @@ the deck's control lines. Whole-macro transients stop now and then on a
 timestep too small at a comparator decision, because the first Newton
 iteration of a long step there sends nodes far outside the rails and the PSP
 model returns NaN (doc/design_notes.rst). `dabtrim/session.py` therefore runs
-each transient in 5 us segments and forks the process at every segment
+each transient in 2 us segments and forks the process at every segment
 boundary. A segment that stops is run again from its boundary with a
 breakpoint just after the stop, up to six times, so a stop costs at most one
 segment. Any other error fails the bench. Whole-macro runs at a steady
