@@ -145,7 +145,9 @@ class Session:
                 os.close(read)
                 for time in stops:
                     self.library.ngSpice_SetBkpt(time + NUDGE)
-                self.raw("delete all")
+                # Only the stops go; "delete all" would also drop the deck's saves.
+                for number in re.findall(r"^stdout\s+(\d+)\s+stop\b", self.raw("status"), re.M):
+                    self.raw(f"delete {number}")
                 if boundary < final:
                     self.raw(f"stop when time > {boundary:.9e}")
                 output = self.raw("resume" if started else line)
