@@ -10,11 +10,11 @@ vsupply supply 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.drva) v(xdut.drvb) v(VSSA)
+save v(xdut.drva) v(xdut.drvb) v(vssa)
 tran 5n 26u
-* read against the macro's own ground, which moves with its 1 nH pin
-let compa = v(xdut.drva) - v(VSSA)
-let compb = v(xdut.drvb) - v(VSSA)
+* read against the macro's own ground, which moves with its pin's resistance
+let compa = v(xdut.drva) - v(vssa)
+let compb = v(xdut.drvb) - v(vssa)
 wrdata fullscale.dat compa compb
 .endc
 .end
