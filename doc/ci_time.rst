@@ -22,8 +22,12 @@ tt on this machine with other simulations on the remaining cores.
      - 6.2 us/min (31 us in 305 s)
    * - power deck, 5 ns step limit, ngspice as a program
      - 11.5 us/min (10 us in 52 s)
-   * - power deck, 5 ns step limit, forked session, slow_hot
-     - about 6.5 us/min (31 us in 4.6 minutes, eight runs on the machine)
+   * - power deck, 5 ns step limit, forked session, in the CI run below
+     - 7 to 8 us/min (31 us in 3.8 to 4.4 minutes)
+   * - tone deck, 5 ns step limit, forked session, in the CI run below
+     - 8 to 10 us/min (231 us in 24 to 31 minutes)
+   * - trim sample (idle stream), 5 ns step limit, in the CI run below
+     - about 5 us/min (186 us in 36 to 39 minutes)
 
 Most of the load time goes into the PSP model: 2.3 ms a Newton iteration for
 about 330 transistors, 88% of the analysis time. The 1 ns print step of the
@@ -34,8 +38,8 @@ it is not used.
 
 The plan assumed 20 to 30 us a CPU minute. At 6 to 10 the windows are at their
 minimum of 13 carrier periods and the starts are as short as a settled start
-allows. Earlier sessions measured up to 3.7 times the rate on a faster build
-of ngspice; that build was not available for the runs recorded here.
+allows. Runs on 2026-12-21 measured up to 3.7 times the rate on a faster build
+of ngspice, which was not available for the runs recorded here.
 
 Stops on a timestep too small
 -----------------------------
@@ -50,12 +54,55 @@ the long runs rarely finished.
 Runs
 ----
 
-Wall time of each run in the clean-clone CI run recorded below, with the
-number of stops it went past.
+Wall time of each run in the clean-clone CI run of 2026-12-22 (``.ci/run``
+with an empty HOME, all eight cores), and the stops each run went past.
 
-(filled in from the run)
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - dc (62 us)
+     - 7.8 min, 1 stop
+     - 9.8 min, 7
+     - 8.3 min, 1
+     - 9.4 min, 4
+   * - power (31 us)
+     - 3.8 min, 0
+     - 4.2 min, 0
+     - 3.9 min, 0
+     - 4.4 min, 2
+   * - idle (46 us)
+     - 8.5 min, 0
+     -
+     -
+     -
+   * - fullscale (26 us)
+     - 2.1 min, 0
+     - 3.6 min, 7
+     - 2.7 min, 0
+     - 2.7 min, 1
+   * - tone (231 us)
+     - 24.1 min, 6
+     - 30.5 min, 16
+     - 26.4 min, 4
+     - 27.0 min, 12
+
+The eight trim samples took 36.1 to 39.1 minutes each, with 3 to 8 stops.
+Every block bench (noise, stability, start-up) and the planted fault take
+seconds. The fullscale runs of this CI run failed after their transients, on
+an upper-case vector name in the deck; the fixed deck took 3.8 minutes for
+all four corners side by side.
 
 Wall time
 ---------
 
-(filled in from the run)
+The CI run took 5291 s (88 minutes) on eight cores, within the 120-minute
+limit but well past the 30-minute aim. The trim samples and the tone runs set
+it: eight trim samples of about 37 minutes, then four tone runs of 24 to 31
+minutes once cores were free. Raising the simulation rate (fewer stops, a
+cheaper comparator decision for the Newton iteration) is the way back
+towards the aim.

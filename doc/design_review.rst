@@ -44,9 +44,9 @@ names the bench or test that now covers the case, or the part that will.
      - A run table for each bench, four transients for each trim sample,
        settled starts except idle, start-up and tone, and the simulation rate
        measured first.
-     - doc/ci_time.rst, with the rate and each run's time; the CI wall time
-       is not recorded yet, because the whole-macro runs are slower than
-       planned and need reruns (open)
+     - doc/ci_time.rst, with the rate, each run's time and the CI wall time
+       (88 minutes on 8 cores: under the 120-minute limit, over the
+       30-minute aim, which stays open)
    * - R4
      - Efficiency at slow_hot and 8 mW: the load current never reverses, so
        all four dead times a period run on body diodes, and the 87% of the

@@ -26,21 +26,24 @@ is drawn yet.
 ## Results
 
 Figures come from transistor schematics (nothing is drawn or extracted yet),
-from the `signoff run` of 2026-12-21 in a clean clone with the faster ngspice
-build (doc/ci_time.rst), except where a cell says otherwise. Stability
-figures are the least margin over the loops of the bench.
+from the clean-clone CI run of 2026-12-22 (`.ci/run`, 88 minutes, see
+doc/ci_time.rst), except one_pulse_per_period: in that run the fullscale deck
+named a vector in upper case, which the ngspice shared library does not find,
+so its figures come from `signoff sim signoff/dabtrim.toml fullscale` at all
+four corners after the fix, on the same day. Stability figures are the least
+margin over the loops of the bench.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| gain_error (%) | at most 3 | 1.21 | 1.47 | 1.48 | 0.35 | met |
-| offset_trimmed (mV, 8 samples at tt) | at most 2 | 3.49 worst | | | | missed, pending |
-| offset_untrimmed (mV) | reported | 0.07 to 2.20 | | | | |
-| idle_current (uA) | at most 500 | 286 | | | | met |
-| efficiency (%) | at least 75 | 89.3 | 89.1 | 88.4 | 89.5 | met |
-| efficiency_stretch (%) | 85 (stretch) | 89.3 | 89.1 | 88.4 | 89.5 | met (stretch) |
-| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | met |
-| function_tt, 5 kHz tone error (%) | at most 3 | not finished | | | | not yet measured |
-| function, 5 kHz tone error (%) | at most 5 | not finished | not finished | 0.39 | not finished | met at slow_hot |
+| gain_error (%) | at most 3 | 1.21 | 1.48 | 1.57 | 0.30 | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 3.44 worst | | | | missed, pending |
+| offset_untrimmed (mV) | reported | 0.005 to 2.93 | | | | |
+| idle_current (uA) | at most 500 | 293 | | | | met |
+| efficiency (%) | at least 75 | 89.1 | 89.2 | 88.6 | 89.5 | met |
+| efficiency_stretch (%) | 85 (stretch) | 89.1 | 89.2 | 88.6 | 89.5 | met (stretch) |
+| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | met (signoff sim after the fix) |
+| function_tt, 5 kHz tone error (%) | at most 3 | 0.23 | | | | met |
+| function, 5 kHz tone error (%) | at most 5 | 0.23 | 0.50 | 0.38 | 0.13 | met |
 | noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | met |
 | ota1_stability (deg) | at least 45 | 84.8 | 86.6 | 82.4 | 86.7 | met |
 | ota1_cm_stability (deg) | at least 45 | 71.2 | 74.1 | 76.6 | 65.0 | met |
@@ -51,13 +54,12 @@ figures are the least margin over the loops of the bench.
 | thd, thd_stretch, model_agreement | | | | | | pending: the model is not built |
 | engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | pending: the trim engine is not built |
 
-The tone runs at tt, slow_cold and fast_cold stopped twice on a timestep too
-small and were still in their third attempt when this table was written. The
-trimmed offset misses because the offset rises about 10 mV/V with the supply:
-at 1.32 V every sample sits at +1.8 to +3.5 mV, while it stays within
-1.8 mV at 1.1 V, against the plan's 0.6 mV of drift. bias_startup is measured from the end of the 100 us
-supply ramp, and the master current is already within 2% of its final value
-then (0 us); from a 1 us ramp it settles in 2.2 to 5.6 us.
+The trimmed offset misses because the offset rises about 10 mV/V with the
+supply: at 1.32 V every sample sits at +2.2 to +3.4 mV, while all are within
+1.9 mV at 1.1 V and 1.2 V, against the plan's 0.6 mV of drift. bias_startup is
+measured from the end of the 100 us supply ramp, and the master current is
+already within 2% of its final value then (0 us); from a 1 us ramp it settles
+in 2.2 to 5.6 us. The planted start-up fault was caught in the same run.
 
 ## Setting up and running
 
