@@ -136,11 +136,8 @@ class Session:
     def _segment(self, line, start, boundary, final, started):
         stops = []
         while True:
-            sys.stdout.flush()
-            sys.stderr.flush()
             self.log.flush()
-            read, write = os.pipe()
-            child = os.fork()
+            child, read, write = _fork_with_pipe()
             if child == 0:
                 os.close(read)
                 for time in stops:
@@ -178,14 +175,19 @@ class Session:
                                f"the segment to {boundary * 1e6:.1f} us); see spice.log")
 
 
+def _fork_with_pipe():
+    """Fork with a fresh pipe; Python's buffers are emptied first so no line is printed twice."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    read, write = os.pipe()
+    return os.fork(), read, write
+
+
 def supervised(main, folder):
     """Runs main() in a child and waits for every process it forks; returns the last status."""
     status_file = Path(folder) / "session.status"
     status_file.unlink(missing_ok=True)
-    sys.stdout.flush()
-    sys.stderr.flush()
-    alive_read, alive_write = os.pipe()
-    child = os.fork()
+    child, alive_read, alive_write = _fork_with_pipe()
     if child == 0:
         os.close(alive_read)
         status = 1
