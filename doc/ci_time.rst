@@ -29,12 +29,12 @@ tt on this machine with other simulations on the remaining cores.
    * - trim sample (idle stream), 5 ns step limit, in the CI run below
      - about 5 us/min (186 us in 36 to 39 minutes)
 
-Most of the load time goes into the PSP model: 2.3 ms a Newton iteration for
-about 330 transistors, 88% of the analysis time. The 1 ns print step of the
+Most of the time goes into evaluating the devices, mostly the PSP model of
+about 330 transistors: 2.3 ms a Newton iteration, 88% of the analysis time. The 1 ns print step of the
 first decks was also their step limit, and raising it to 5 ns halved the step
 count while moving the power averages by 0.02%. A larger truncation-error
-factor (100 against 50) saved another 20% and moved the load power by 0.08%;
-it is not used.
+factor (100 against 50) saved about 20% on the power deck and moved the load
+power by 0.08%; it is not used.
 
 The plan assumed 20 to 30 us a CPU minute. At 6 to 10 the windows are at their
 minimum of 13 carrier periods and the starts are as short as a settled start

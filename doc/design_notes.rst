@@ -172,9 +172,9 @@ Cause of the stops
    by another one from the boundary, with a breakpoint just after each stop.
    A stop then costs at most 2 us of simulation. A sensor source that forces
    short steps near the comparator's trip point through the truncation-error
-   control, and lower truncation-error factors, only moved the stops, and a
-   sensor strong enough to pass them cost as much as a 1 ns step limit. All
-   whole-macro decks use a 5 ns step limit.
+   control, and lower truncation-error factors, only moved the stops. Even a
+   sensor that slowed the runs to the rate of a 1 ns step limit still stopped
+   every 12 to 25 us. All whole-macro decks use a 5 ns step limit.
 
 Decision flipped back 25 ns after the bridge edge
    Without the pin inductors, a decision at 90% of full scale flipped back
