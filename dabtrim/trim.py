@@ -32,7 +32,6 @@ STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
 
 
-
 def bit_points(code, later=None, at=SWITCH):
     """PWL lists (0 or 1) for TRIM5..TRIM0, with an optional change of code at a time."""
     lists = []
@@ -72,7 +71,7 @@ def transient(simulator, name, temperature, supply, second_supply=None, windows=
     finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
     for line in setup + [f"tran 5n {stop:.6e}"] + finish:
         simulator.command(line)
-    table = read_table(Path(simulator.folder) / f"{name}.dat", ["bridge"])
+    table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
     return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
 
 
