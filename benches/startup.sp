@@ -27,22 +27,25 @@ let ifinal = imaster[length(imaster)-1]
 
 * I0 follows VDD, so it cannot be within 2% of its final value before the supply is. We count the settling
 * time from the end of the ramp, when the supply reaches its final value: the time after which the copy stays
-* within 2%, or 0 if it already does then. Nothing is printed if the current never reaches 1 uA.
+* within 2%, or 0 if it already does then. Nothing is printed if the current never reaches 1 uA after
+* either ramp.
 let band = abs(imaster/ifinal - 1)
 let t_on = 0
 meas tran t_on when imaster=1e-6 rise=1
 meas tran t_last when band=0.02 cross=last
-if t_on > 0
-  let settle = (t_last - tramp)*1e6
-  if settle < 0
-    let settle = 0
-  end
-  let on_us = t_on*1e6
-  let iend = ifinal*1e6
-  echo "settle_us = $&settle"
-  echo "on_us = $&on_us"
-  echo "final_ua = $&iend"
+let slow_on = t_on
+let settle_slow = (t_last - tramp)*1e6
+if settle_slow < 0
+  let settle_slow = 0
 end
+let on_us = t_on*1e6
+let iend = ifinal*1e6
+
+* keep the slow-ramp figures in variables, since the next transient starts a new plot
+set slow_on = "$&slow_on"
+set settle_slow = "$&settle_slow"
+set on_us = "$&on_us"
+set iend = "$&iend"
 
 * the same from a 1 us ramp, where the start-up circuit sets the pace
 alterparam tramp=1u
@@ -54,9 +57,28 @@ let band = abs(imaster/ifinal - 1)
 let t_on = 0
 meas tran t_on when imaster=1e-6 rise=1
 meas tran t_last when band=0.02 cross=last
-if t_on > 0
-  let settle_fast = (t_last - 1e-6)*1e6
-  echo "settle_fast_ramp_us = $&settle_fast"
+let settle_fast = (t_last - 1e-6)*1e6
+if settle_fast < 0
+  let settle_fast = 0
+end
+
+* the row takes the slower of the two ramps
+let slow_on = $slow_on
+let settle_slow = $settle_slow
+let on_us = $on_us
+let iend = $iend
+if slow_on > 0
+  if t_on > 0
+    let settle = settle_slow
+    if settle_fast > settle
+      let settle = settle_fast
+    end
+    echo "settle_us = $&settle"
+    echo "settle_slow_ramp_us = $&settle_slow"
+    echo "settle_fast_ramp_us = $&settle_fast"
+    echo "on_us = $&on_us"
+    echo "final_ua = $&iend"
+  end
 end
 .endc
 .end

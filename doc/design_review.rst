@@ -99,3 +99,25 @@ simulation, gave one more case.
      - pending with the model (``model_assist_charge`` in signoff/pending);
        on transistors the integrator bench already prints the assistance
        error
+
+The review of the first whole-loop landing read the landed netlists, benches
+and CI record. Its findings D1 to D9 are being taken in order, and the rows
+below are the ones done so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - bias_startup read 0 us because it was counted from the end of a
+       100 us ramp that the master current follows, so a start-up that took
+       50 us would have passed.
+     - medium
+     - The startup bench also runs a 1 us ramp and prints settle_us as the
+       slower of the two, with each ramp's figure beside it.
+     - startup bench at every corner; the planted start-up fault

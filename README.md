@@ -50,16 +50,19 @@ margin over the loops of the bench.
 | ota2_stability (deg) | at least 45 | 92.2 | 92.0 | 92.5 | 91.9 | met |
 | ota2_cm_stability (deg) | at least 45 | 75.7 | 81.9 | 82.7 | 67.5 | met |
 | bias_stability (deg) | at least 45 | 68.4 | 70.1 | 74.9 | 61.1 | met |
-| bias_startup (us) | at most 20 | 0 | 0 | 0 | 0 | met |
+| bias_startup (us, slower of the two ramps) | at most 20 | 3.2 | 5.6 | 4.9 | 2.1 | met (signoff sim, see below) |
 | thd, thd_stretch, model_agreement | | | | | | pending: the model is not built |
 | engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | pending: the trim engine is not built |
 
 The trimmed offset misses because the offset rises about 10 mV/V with the
 supply: at 1.32 V every sample sits at +2.2 to +3.4 mV, while all are within
-1.9 mV at 1.1 V and 1.2 V, against the plan's 0.6 mV of drift. bias_startup is
-measured from the end of the 100 us supply ramp, and the master current is
-already within 2% of its final value then (0 us); from a 1 us ramp it settles
-in 2.2 to 5.6 us. The planted start-up fault was caught in the same run.
+1.9 mV at 1.1 V and 1.2 V, against the plan's 0.6 mV of drift. bias_startup takes
+the slower of a 100 us and a 1 us supply ramp, each counted from the end of
+its ramp. After the 100 us ramp the master current is already within 2% of its
+final value (0 us), so the 1 us ramp sets the figure. These start-up figures
+come from `signoff sim signoff/dabtrim.toml startup` at each corner on the same
+day, after the bench took both ramps, and the planted start-up fault was
+caught by the changed bench on a patched copy at tt.
 
 ## Setting up and running
 
@@ -104,7 +107,7 @@ designing. CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | tone | function_tt, function | 5 kHz at -6 dBFS from a supply ramp, fundamental of the bridge difference over one signal period |
 | noise | noise | .noise of the integrator leaf, trim DAC and master bias with a bench DC servo, referred to the load |
 | ota1_loop, ota1_cm, ota2_loop, ota2_cm, bias_loop | stability rows | loop gain by double injection with the real loads and a bench DC servo; the least margin over every unity crossing above 1 Hz |
-| startup | bias_startup | master bias from a 100 us supply ramp |
+| startup | bias_startup | master bias from a 100 us and from a 1 us supply ramp |
 
 Streams come from a seeded second-order delta-sigma modulator
 (`python3 -m dabtrim.fullloop streams build/streams`, which `make streams`
