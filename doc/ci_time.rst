@@ -54,8 +54,56 @@ the long runs rarely finished.
 Runs
 ----
 
-Wall time of each run in the clean-clone CI run of 2026-12-22 (``.ci/run``
-with an empty HOME, all eight cores), and the stops each run went past.
+Wall time of each run in the clean-clone CI run of 2026-12-22 at 11:28
+(``.ci/run`` with an empty HOME, all eight cores busy, commit "Startup bench
+judges the slower of a 100 us and a 1 us supply ramp"), taken from the times
+of each run's first and last files. Every row that the earlier run below
+measured with the same bench gave the same figure here to the printed
+digits, so the higher rate comes from the host and not from the benches or
+their settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - dc (62 us)
+     - 3.2 min
+     - 3.8 min
+     - 3.3 min
+     - 3.6 min
+   * - power (31 us)
+     - 1.4 min
+     - 1.5 min
+     - 1.4 min
+     - 1.7 min
+   * - idle (46 us)
+     - 3.1 min
+     -
+     -
+     -
+   * - fullscale (26 us)
+     - 0.8 min
+     - 1.3 min
+     - 0.9 min
+     - 1.0 min
+   * - tone (231 us)
+     - 13.2 min
+     - 14.8 min
+     - 13.2 min
+     - 14.5 min
+
+The eight trim samples took 13.7 to 14.6 minutes each, so the longest run of
+the CI run is a tone run at slow_cold (14.8 minutes), within the 25 minutes
+that a single run may take. The rates in this run were about 23 us/min for
+the power deck at tt, 16 to 18 us/min for the tone runs and 13 us/min for a
+trim sample.
+
+The earlier clean-clone CI run of the same day, on a slower host, took these
+times:
 
 .. list-table::
    :header-rows: 1
@@ -91,18 +139,18 @@ with an empty HOME, all eight cores), and the stops each run went past.
      - 26.4 min, 4
      - 27.0 min, 12
 
-The eight trim samples took 36.1 to 39.1 minutes each, with 3 to 8 stops.
-Every block bench (noise, stability, start-up) and the planted fault take
-seconds. The fullscale runs of this CI run failed after their transients, on
-an upper-case vector name in the deck; the fixed deck took 3.8 minutes for
-all four corners side by side.
+The eight trim samples took 36.1 to 39.1 minutes each there, with 3 to 8
+stops. Every block bench (noise, stability, start-up) and the planted fault
+take seconds.
 
 Wall time
 ---------
 
-The CI run took 5291 s (88 minutes) on eight cores, within the 120-minute
-limit but well past the 30-minute aim. The trim samples and the tone runs set
-it: eight trim samples of about 37 minutes, then four tone runs of 24 to 31
-minutes once cores were free. Raising the simulation rate (fewer stops, a
-cheaper comparator decision for the Newton iteration) is the way back
-towards the aim.
+The clean-clone CI run of 2026-12-22 at 11:28 took 1911 s (32 minutes) on
+eight cores, within the 45 minutes that CI may take and just past the
+30-minute aim. The eight trim samples run first, side by side, and the four
+tone runs follow once cores are free, so trim and tone set the wall time.
+The earlier run on the slower host took 5291 s (88 minutes), which is why the
+rate is still the first thing to raise: the budget must also hold on a host
+like that one, and the extracted integrator and the model are still to join
+CI.

@@ -26,11 +26,10 @@ is drawn yet.
 ## Results
 
 Figures come from transistor schematics (nothing is drawn or extracted yet),
-from the clean-clone CI run of 2026-12-22 (`.ci/run`, 88 minutes, see
-doc/ci_time.rst), except one_pulse_per_period: in that run the fullscale deck
-named a vector in upper case, which the ngspice shared library does not find,
-so its figures come from `signoff sim signoff/dabtrim.toml fullscale` at all
-four corners after the fix, on the same day. Stability figures are the least
+from the clean-clone CI run of 2026-12-22 at 11:28 (`.ci/run`, 32 minutes on
+eight cores, see doc/ci_time.rst). The rows that the earlier clean-clone run
+of the same day (88 minutes, on a slower host) measured with the same benches
+gave the same figures to the printed digits. Stability figures are the least
 margin over the loops of the bench.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
@@ -41,7 +40,7 @@ margin over the loops of the bench.
 | idle_current (uA) | at most 500 | 293 | | | | met |
 | efficiency (%) | at least 75 | 89.1 | 89.2 | 88.6 | 89.5 | met |
 | efficiency_stretch (%) | 85 (stretch) | 89.1 | 89.2 | 88.6 | 89.5 | met (stretch) |
-| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | met (signoff sim after the fix) |
+| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | met |
 | function_tt, 5 kHz tone error (%) | at most 3 | 0.23 | | | | met |
 | function, 5 kHz tone error (%) | at most 5 | 0.23 | 0.50 | 0.38 | 0.13 | met |
 | noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | met |
@@ -50,7 +49,7 @@ margin over the loops of the bench.
 | ota2_stability (deg) | at least 45 | 92.2 | 92.0 | 92.5 | 91.9 | met |
 | ota2_cm_stability (deg) | at least 45 | 75.7 | 81.9 | 82.7 | 67.5 | met |
 | bias_stability (deg) | at least 45 | 68.4 | 70.1 | 74.9 | 61.1 | met |
-| bias_startup (us, slower of the two ramps) | at most 20 | 3.2 | 5.6 | 4.9 | 2.1 | met (signoff sim, see below) |
+| bias_startup (us, slower of the two ramps) | at most 20 | 3.2 | 5.6 | 4.9 | 2.1 | met |
 | thd, thd_stretch, model_agreement | | | | | | pending: the model is not built |
 | engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | pending: the trim engine is not built |
 
@@ -59,10 +58,7 @@ supply: at 1.32 V every sample sits at +2.2 to +3.4 mV, while all are within
 1.9 mV at 1.1 V and 1.2 V, against the plan's 0.6 mV of drift. bias_startup takes
 the slower of a 100 us and a 1 us supply ramp, each counted from the end of
 its ramp. After the 100 us ramp the master current is already within 2% of its
-final value (0 us), so the 1 us ramp sets the figure. These start-up figures
-come from `signoff sim signoff/dabtrim.toml startup` at each corner on the same
-day, after the bench took both ramps, and the planted start-up fault was
-caught by the changed bench on a patched copy at tt.
+final value (0 us), so the 1 us ramp sets the figure. The planted start-up fault was caught in the same run.
 
 ## Setting up and running
 
