@@ -58,8 +58,8 @@ Wall time of each run in the clean-clone CI run of 2026-12-22 at 11:28
 (``.ci/run`` with an empty HOME, all eight cores busy, commit "Startup bench
 judges the slower of a 100 us and a 1 us supply ramp"), taken from the times
 of each run's first and last files. Every row that the earlier run below
-measured with the same bench gave the same figure here to the printed
-digits, so the higher rate comes from the host and not from the benches or
+measured with the same bench gave the same figure here to the digits of
+the README's results table, so the higher rate comes from the host and not from the benches or
 their settings.
 
 .. list-table::

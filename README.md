@@ -29,7 +29,7 @@ Figures come from transistor schematics (nothing is drawn or extracted yet),
 from the clean-clone CI run of 2026-12-22 at 11:28 (`.ci/run`, 32 minutes on
 eight cores, see doc/ci_time.rst). The rows that the earlier clean-clone run
 of the same day (88 minutes, on a slower host) measured with the same benches
-gave the same figures to the printed digits. Stability figures are the least
+gave the same figures to the digits of the table below. Stability figures are the least
 margin over the loops of the bench.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
