@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabtrim.toml
 STREAMS := build/streams/dc.inc build/streams/power.inc build/streams/fullscale.inc build/streams/tone.inc
 
-.PHONY: all deps streams tone test unit signoff bench clean
+.PHONY: all deps streams tone test unit signoff bench split-rail clean
 
 all: streams
 
@@ -17,7 +17,7 @@ streams: $(STREAMS)
 $(STREAMS) &: dabtrim/fullloop.py dabtrim/stream.py
 	$(PYTHON) -m dabtrim.fullloop streams build/streams
 
-# main job: the 5 kHz tone through the whole macro at the typical corner
+# main job: the 6.25 kHz tone through the whole macro at the typical corner
 tone: deps streams
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
@@ -34,6 +34,10 @@ BENCH ?= dc
 CORNER ?= tt
 bench: streams
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# offset against split rails at code 32 without mismatch, tt devices at 0 C
+split-rail: streams
+	$(SIGNOFF) sim $(CONFIG) split_rail --corner tt --at temp=0
 
 clean:
 	rm -rf build

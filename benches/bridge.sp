@@ -32,7 +32,7 @@ cb b 0 20f
 
 xdut vdda vssa vddp vssp a b outp outm sensp sensm bridge
 
-* sense loads: assistant gates and wire, then the pin path
+* sense loads: wire, then the pin path
 csp sensp 0 30f
 csm sensm 0 30f
 rsp sensp spin 100

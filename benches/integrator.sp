@@ -1,6 +1,6 @@
 integrator leaf at its loads: idle stream, bridge squares, DC servo
 
-.param tbit=48.828125n tcar=1.6u tdead=5n
+.param tbit=48.828125n tcar=1.6u
 
 * supplies
 vdd vdda 0 {vdd}
@@ -19,26 +19,20 @@ vdin dins 0 pulse({vdd} 0 {tbit-0.5n} 1n 1n {tbit-1n} {2*tbit})
 rdin dins din 100
 
 * bridge stand-in
-* Squares through 2 ohm with the edges inside the dead time. The pwl term
-* holds OUTP/OUTM at VDD/2 +- VREF/2 for the operating point, which balances
-* DIN held high, so the servo starts near the switching average. The first
-* bridge edge comes a quarter period in, so the ripple is centred on the
-* operating point.
-vop1 op1 0 pulse({vdd} 0 {tcar/4} {tdead} {tdead} {tcar/2-tdead} {tcar})
+* Squares through 2 ohm with 1 ns edges. The pwl term holds OUTP/OUTM at VDD/2 +- VREF/2 for the operating point, which balances
+* DIN held high, so the servo starts near the switching average. The first bridge
+* edge comes a quarter period in, so the ripple is centred on the operating point.
+vop1 op1 0 pulse({vdd} 0 {tcar/4-0.5n} 1n 1n {tcar/2-1n} {tcar})
 vop2 op2 op1 pwl(0 {-(vdd-vref)/2} 1n 0)
 bop3 op3 op2 v=v(servo)/2
 rop op3 outp 2
-vom1 om1 0 pulse(0 {vdd} {tcar/4} {tdead} {tdead} {tcar/2-tdead} {tcar})
+vom1 om1 0 pulse(0 {vdd} {tcar/4-0.5n} 1n 1n {tcar/2-1n} {tcar})
 vom2 om2 om1 pwl(0 {(vdd-vref)/2} 1n 0)
 bom3 om3 om2 v=-v(servo)/2
 rom om3 outm 2
-vsp sps 0 pulse({vdd} 0 {tcar/4-1n} 1n 1n {tcar/2+tdead-1n} {tcar})
-rsp sps sensp 100
-vsm sms 0 pulse(0 {vdd} {tcar/4+tdead} 1n 1n {tcar/2-tdead-1n} {tcar})
-rsm sms sensm 100
 
 * device under test
-xdut vdda 0 vref din sensp sensm outp outm vgp vgm intp intm ibint ibfb integrator
+xdut vdda 0 vref din outp outm vgp vgm intp intm ibint ibfb integrator
 
 * loads: wire, R2 || Cz into OTA2 virtual grounds held at VDD/2
 vg2 vg2 0 {vdd/2}
@@ -46,8 +40,6 @@ xwvgp vgp 0 cparasitic c=15f
 xwvgm vgm 0 cparasitic c=15f
 xwintp intp 0 cparasitic c=10f
 xwintm intm 0 cparasitic c=10f
-xwsp sensp 0 cparasitic c=25f
-xwsm sensm 0 cparasitic c=25f
 xwop outp 0 cparasitic c=30f
 xwom outm 0 cparasitic c=30f
 xr2p intp vg2 0 rppd w=0.5u l=235u b=9
@@ -107,7 +99,9 @@ xolc1m olom 0 cap_cmim w=115.35u l=115.35u
 .csparam cc=6.25e-12
 
 .control
-save v(vgp) v(vgm) v(intp) v(intm) i(vdd) i(vref) v(servo) i(vaip) i(vaim) i(vcap) i(vcam) i(vamp) i(vamm) i(vrin) i(vmsense)
+set wr_singlescale
+set wr_vecnames
+save v(din) v(outp) v(vgp) v(vgm) v(intp) v(intm) i(vdd) i(vref) v(servo) i(vaip) i(vaim) i(vcap) i(vcam) i(vamp) i(vamm) i(vrin) i(vmsense)
 save v(olop) v(olom)
 
 * assistant currents in four static states
@@ -165,7 +159,7 @@ let x = ugf_hz/1e6
 set ota1_ugf_mhz = "$&x"
 
 * operating point and a few carrier periods
-tran 0.5n 5.2u
+tran 0.5n 9.2u
 let vgp0 = v(vgp)[0]
 let vgm0 = v(vgm)[0]
 let intp0 = v(intp)[0]
@@ -185,6 +179,12 @@ meas tran iref avg i(vref) from=2u to=5.2u
 let top = max(intp_max, intm_max)
 let bottom = min(intp_min, intm_min)
 let int_headroom_mv = 1e3*min(vddc-top, bottom)
+let vgdiff = v(vgp) - v(vgm)
+let din = v(din)
+let outp = v(outp)
+wrdata edges.dat din outp vgdiff
+let conductance = 1/$rin_ohm + 1/$rin_ohm
+echo "$&conductance $&vddc" > conductance.txt
 let ota1_ripple_mv = 1e3*max(intp_max-intp_min, intm_max-intm_min)
 let vg_ripple_mv = 1e3*(vgp_max-vgp_min)
 let supply_ua = -idd*1e6

@@ -14,8 +14,6 @@ xdcmp ibcmp ibcmp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 * The far ends of Rfb sit on 2 ohm sources at VDD/2 +- VREF/2, which balances DIN high,
 * moved by the servo.
 vdin din 0 {vdd}
-vsensp sensp 0 {vdd}
-vsensm sensm 0 0
 bop ops 0 v={vdd/2+vref/2}+v(servo)/2
 vacp ops opa dc 0 ac 0.5
 rop opa outp 2
@@ -23,7 +21,7 @@ bom oms 0 v={vdd/2-vref/2}-v(servo)/2
 vacm oms oma dc 0 ac 0.5 180
 rom oma outm 2
 
-xint vdda 0 vref din sensp sensm outp outm vgp vgm intp intm ibint ibfb integrator
+xint vdda 0 vref din outp outm vgp vgm intp intm ibint ibfb integrator
 
 * trim code 32
 vt5 t5 0 {vdd}

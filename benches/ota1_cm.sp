@@ -18,8 +18,6 @@ fibfb 0 ibfb vmsense 1
 * static inputs: DIN high, OUTP high
 * OUTP/OUTM sit at VDD/2 +- VREF/2, which balances DIN high, plus the servo.
 vdin din 0 {vdd}
-vsp sensp 0 {vdd}
-vsm sensm 0 0
 bop ops 0 v={vdd/2+vref/2}+v(servo)/2
 rop ops outp 2
 bom oms 0 v={vdd/2-vref/2}-v(servo)/2
@@ -27,7 +25,7 @@ rom oms outm 2
 
 * the integrator leaf, with the two CMFB loops of OTA1 opened
 xdac vdda 0 vref din vgp vgm dt dc input_dac
-xassist vdda 0 vref dt dc sensp sensm intp intm ccp ccm milp milm ibfb assist
+xassist vdda 0 vref dt dc outp outm intp intm ccp ccm milp milm ibfb assist
 xnetwork 0 outp outm vgp vgm intp intm integrator_network
 xota vdda 0 vgp vgm intp intm ccp ccm milp milm ibint cmb1 cmb1d cms cmsg ota1_core
 

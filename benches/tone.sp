@@ -1,4 +1,4 @@
-dabtrim tone: 5 kHz at -6 dBFS through the whole macro, from a supply ramp
+dabtrim tone: 6.25 kHz at -6 dBFS through the whole macro, from a supply ramp
 .include full_loop.inc
 .include trim_pins.inc
 .include ../build/streams/tone.inc
@@ -9,7 +9,7 @@ vsupply supply 0 PWL(0 0 10u {vdd})
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm)
-tran 5n 231u
+tran 5n 191u
 let bridge = v(outp) - v(outm)
 wrdata tone.dat bridge
 .endc

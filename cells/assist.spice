@@ -1,18 +1,12 @@
 * current assistants of the first integrator
 
-.subckt assist_inv A Y VDDA VSSA
-xmp Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xmn Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends assist_inv
+* output sense inverter, NMOS strong for a low threshold
+.subckt assist_sense A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+.ends assist_sense
 
-.subckt assist_nor A B Y VDDA VSSA
-xmpa x A VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xmpb Y B x VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xmna Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmnb Y B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends assist_nor
-
-.subckt assist VDDA VSSA VREF DT DC SENSP SENSM INTP INTM CCP CCM MILP MILM IBFB
+.subckt assist VDDA VSSA VREF DT DC OUTP OUTM INTP INTM CCP CCM MILP MILM IBFB
 
 * Each assistant steers a PMOS source of twice its current between INTP and
 * INTM, and fixed NMOS sinks take the mean back out. Only the PMOS sets the
@@ -61,13 +55,18 @@ xmim iam gi VDDA VDDA sg13_lv_pmos w=10u l=4u ng=5
 xsim1 MILM DC iam VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xsim2 MILP DT iam VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bridge state latch
-* SENSP sets and SENSM resets, so the state changes when a half-bridge
-* starts to drive high and holds through the dead time.
-xnor1 SENSM qb q VDDA VSSA assist_nor
-xnor2 SENSP q qb VDDA VSSA assist_nor
-xbp qb fp VDDA VSSA assist_inv
-xbm q fm VDDA VSSA assist_inv
+* bridge state from the outputs
+* The feedback assistant must switch when the output moves, which at idle is the start of
+* the dead time, one dead time before the high-side gate. So each output is read at the far
+* end of its Rfb through an NMOS pass device with its gate on VDDA: it clips the diode
+* excursion above VDDA, and the keeper then lifts the sense node to VDDA. The inverter is
+* skewed low because the pass device only brings the node to VDDA less a threshold.
+xpop sop VDDA OUTP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpom som VDDA OUTM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkop sop fm VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
+xkom som fp VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
+xbp som fp VDDA VSSA assist_sense
+xbm sop fm VDDA VSSA assist_sense
 
 * feedback assistant
 * 8 units: +-(VDD/2)/Rfb*(1 + Cz/C1) at the outputs

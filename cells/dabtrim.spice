@@ -6,7 +6,7 @@
 xbias VDDA VSSA ibint ibfb ibcar ibcmp master_bias
 
 * first integrator, with the input DAC and both assistants
-xint VDDA VSSA VREF DIN SENSP SENSM OUTP OUTM vgp vgm intp intm ibint ibfb integrator
+xint VDDA VSSA VREF DIN OUTP OUTM vgp vgm intp intm ibint ibfb integrator
 
 * offset trim into the first virtual grounds
 xtrim VDDA VSSA VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vgp vgm trim_dac

@@ -12,9 +12,9 @@ xc1pb INTM VSSA cparasitic c=2p
 xc1mb INTP VSSA cparasitic c=2p
 .ends integrator_network
 
-.subckt integrator VDDA VSSA VREF DIN SENSP SENSM OUTP OUTM VGP VGM INTP INTM IBINT IBFB
+.subckt integrator VDDA VSSA VREF DIN OUTP OUTM VGP VGM INTP INTM IBINT IBFB
 xdac VDDA VSSA VREF DIN VGP VGM dt dc input_dac
-xassist VDDA VSSA VREF dt dc SENSP SENSM INTP INTM ccp ccm milp milm IBFB assist
+xassist VDDA VSSA VREF dt dc OUTP OUTM INTP INTM ccp ccm milp milm IBFB assist
 xnetwork VSSA OUTP OUTM VGP VGM INTP INTM integrator_network
 xota VDDA VSSA VGP VGM INTP INTM ccp ccm milp milm IBINT ota1
 .ends integrator

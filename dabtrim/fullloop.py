@@ -25,7 +25,8 @@ DC = {"segments": [(0, 0.25), (31 * US, 0.75)], "stop": 62 * US, "windows": [(10
 POWER = {"segments": [(0, 0.798)], "stop": 31 * US, "window": (10 * US, 13)}
 IDLE = {"window": (25 * US, 13)}
 FULLSCALE = {"segments": [(0, 0.95)], "stop": 26 * US, "window": (5 * US, 13)}
-TONE = {"frequency": 5e3, "amplitude": 0.5, "stop": 231 * US, "window": 30 * US}
+# The tone period holds 100 carrier periods, and the window one tone period.
+TONE = {"frequency": 6.25e3, "amplitude": 0.5, "stop": 191 * US, "window": 30 * US}
 
 STREAMS = {"dc": DC, "power": POWER, "fullscale": FULLSCALE}
 
@@ -51,10 +52,25 @@ def dc_figures(table, reference):
     (low_start, low_periods), (high_start, high_periods) = DC["windows"]
     low = period_average(table["scale"], table["bridge"], low_start, low_periods)
     high = period_average(table["scale"], table["bridge"], high_start, high_periods)
-    (_, low_density), (_, high_density) = DC["segments"]
+    (_, low_density), (step, high_density) = DC["segments"]
     ideal = reference * 2 * (high_density - low_density)
     return {"bridge_low_v": low, "bridge_high_v": high, "offset_mv": (low + high) / 2 * 1e3,
-            "gain_error_pct": abs((high - low) / ideal - 1) * 100}
+            "gain_error_pct": abs((high - low) / ideal - 1) * 100,
+            "overshoot_pct": step_overshoot(table["scale"], table["bridge"], step, low, high) * 100}
+
+
+def step_overshoot(time, values, step, initial, final):
+    """Overshoot of the per-carrier-period averages after a step, as a fraction of the step."""
+    averages = []
+    start = step
+    while start + CARRIER_PERIOD <= time[-1]:
+        averages.append(period_average(time, values, start, 1, multiple=1))
+        start += CARRIER_PERIOD
+    if not averages:
+        raise MeasureError("no whole carrier period follows the step")
+    size = final - initial
+    peak = max(averages) if size > 0 else min(averages)
+    return max(0.0, (peak - final) / size)
 
 
 def power_figures(table):

@@ -2,14 +2,17 @@
 
     python3 -m dabtrim.trim
 
-Runs from signoff as a command bench. All four transients run on one circuit
-loaded into ngspice (dabtrim.session), so they share one mismatch draw: the
-first steps TRIM from 16 to 48 for the offset and the DAC step, the search
-picks the code by the trim engine's rule, the second measures that code, and
-the last two step the supply from 1.1 to 1.32 V at 0 C and at 70 C.
+Runs from signoff as a command bench. The circuit is loaded into ngspice once
+(dabtrim.session): the first transient steps TRIM from 16 to 48 for the offset
+and the DAC step, and the search picks the code by the trim engine's rule. The
+chosen code is then measured at 27 C and 1.2 V in this process, and at 0 C and
+70 C, 1.1 V and 1.32 V in four processes forked from it, which therefore hold
+the same mismatch draw. Each process prints the mismatch of two master-bias
+devices, and the bench fails unless all five agree.
 """
 
 import os
+import re
 from pathlib import Path
 
 from .measure import period_average
@@ -21,15 +24,21 @@ US = 1e-6
 ROOT = Path(__file__).resolve().parents[1]
 
 TRIM_SUPPLY, TRIM_TEMP = 1.2, 27.0
-HELD = [(0.0, 1.1, 1.32), (70.0, 1.1, 1.32)]
+HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 
-SETTLE = 6 * US
+# From the settled start the bridge average still falls by about 1.5 mV over the first
+# 10 us at tt, so a window from an operating point starts 12 us in (doc/ci_time.rst).
+SETTLE = 12 * US
 PERIODS = 13
 WINDOW = PERIODS * 1.6 * US
 SWITCH = SETTLE + WINDOW + 0.2 * US
 SECOND = SWITCH + 5 * US
 STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
+# A held supply ramps from the trim supply, because the loop started straight at 1.1 V
+# from the settled start took 40 us to recover.
+RAMP = (0.2 * US, 1.2 * US)
+FINGERPRINT = ["@n.xdut.xbias.xcore.xm1.nsg13_lv_pmos[delvto]", "@n.xdut.xbias.xcore.xm2.nsg13_lv_pmos[delvto]"]
 
 
 def bit_points(code, later=None, at=SWITCH):
@@ -45,6 +54,10 @@ def bit_points(code, later=None, at=SWITCH):
 def supply_points(first, second=None, at=SWITCH):
     second = first if second is None else second
     return f"0 {first} {at:.6e} {first} {at + 1 * US:.6e} {second} 1 {second}"
+
+
+def ramp_points(target):
+    return f"0 {TRIM_SUPPLY} {RAMP[0]:.6e} {TRIM_SUPPLY} {RAMP[1]:.6e} {target} 1 {target}"
 
 
 def deck(header, netlist):
@@ -64,15 +77,69 @@ def alter_code(code, later=None):
     return [f"alter @vtrimbit{bit}[pwl] = [ {points} ]" for bit, points in zip(reversed(range(6)), bit_points(code, later))]
 
 
-def transient(simulator, name, temperature, supply, second_supply=None, windows=2):
-    """Bridge averages over the 13-period windows of one transient (the second after the switch time)."""
+def transient(simulator, name, temperature, supply, windows=2):
+    """Bridge averages over the 13-period windows of one transient (the second after the switch time).
+
+    supply is a PWL list for the supply source.
+    """
     stop = STOP if windows == 2 else SINGLE_STOP
-    setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply_points(supply, second_supply)} ]", "save v(outp) v(outm)"]
+    setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply} ]", "save v(outp) v(outm)"]
     finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
     for line in setup + [f"tran 5n {stop:.6e}"] + finish:
         simulator.command(line)
     table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
     return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
+
+
+def fingerprint(simulator):
+    """The mismatch draw of two devices, as printed."""
+    values = []
+    for name in FINGERPRINT:
+        match = re.search(r"=\s*(\S+)", simulator.command(f"print {name}"))
+        if not match:
+            raise MeasureError(f"ngspice printed no value for {name}")
+        values.append(match[1])
+    return " ".join(values)
+
+
+def fork_run(folder, name, produce):
+    """Runs produce() in a supervised process of its own, which writes the text it returns to
+    FOLDER/NAME/result.txt; returns the read end of a pipe that closes once every process of
+    that run has ended."""
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    read, write = os.pipe()
+    if os.fork() == 0:
+        os.close(read)
+
+        def body():
+            (place / "result.txt").write_text(produce() + "\n")
+            return 0
+
+        status = 1
+        try:
+            status = supervised(body, place)
+        finally:
+            os._exit(status)
+    os.close(write)
+    return read
+
+
+def collect_file(folder, name, pipe):
+    """Waits for a forked run and returns the text it wrote."""
+    while os.read(pipe, 100):
+        pass
+    os.close(pipe)
+    place = folder / name
+    status = place / "session.status"
+    if not status.is_file() or status.read_text().strip() != "0":
+        raise MeasureError(f"the {name} run failed; see {place}")
+    return (place / "result.txt").read_text().strip()
+
+
+def hold(simulator, name, temperature, supply):
+    (offset,) = transient(simulator, name, temperature, ramp_points(supply), windows=1)
+    return f"{offset!r} {fingerprint(simulator)}"
 
 
 def trim_sample(folder, header, netlist):
@@ -86,21 +153,25 @@ def trim_sample(folder, header, netlist):
     # offset and DAC step at 27 C, 1.2 V
     for line in alter_code(LOW_CODE, HIGH_CODE):
         simulator.command(line)
-    low, high = transient(simulator, "step", TRIM_TEMP, TRIM_SUPPLY)
+    low, high = transient(simulator, "step", TRIM_TEMP, supply_points(TRIM_SUPPLY))
     offset_at, step = linear_offset(low, high)
     code = search(offset_at, TRIM_SUPPLY)
 
-    # the chosen code, then held over supply and temperature
+    # the chosen code here at 27 C, and held at the four corners of supply and temperature
     for line in alter_code(code):
         simulator.command(line)
-    trimmed = transient(simulator, "trimmed", TRIM_TEMP, TRIM_SUPPLY, windows=1)
-    held = []
-    for temperature, first, second in HELD:
-        held += transient(simulator, f"held_{temperature:g}c", temperature, first, second)
+    names = [f"held_{temperature:g}c_{supply:g}v" for temperature, supply in HELD]
+    pipes = [fork_run(folder, name, lambda name=name, condition=condition: hold(simulator, name, *condition))
+             for name, condition in zip(names, HELD)]
+    (trimmed,) = transient(simulator, "trimmed", TRIM_TEMP, supply_points(TRIM_SUPPLY), windows=1)
+    mark = fingerprint(simulator)
+    held = [collect_file(folder, name, pipe).split(" ", 1) for name, pipe in zip(names, pipes)]
+    if any(other != mark for _, other in held):
+        raise MeasureError(f"a hold saw another mismatch draw: {mark} against {[other for _, other in held]}")
 
     untrimmed = offset_at(32)
     return {"untrimmed": untrimmed, "step": step, "code": code, "count": count(offset_at(code), TRIM_SUPPLY),
-            "offsets": trimmed + held}
+            "offsets": [trimmed] + [float(offset) for offset, _ in held], "fingerprint": mark}
 
 
 def main():
@@ -117,6 +188,7 @@ def report(result):
     print_figure("untrimmed_signed_mv", result["untrimmed"] * 1e3)
     print_figure("step_mv", result["step"] * 1e3)
     print_figure("code", result["code"])
+    print(f"# mismatch of the master-bias pair in every process: {result['fingerprint']}")
     conditions = ["27C_1.2V", "0C_1.1V", "0C_1.32V", "70C_1.1V", "70C_1.32V"]
     for condition, offset in zip(conditions, result["offsets"]):
         print(f"# {condition}: {offset * 1e3:+.3f} mV")

@@ -188,3 +188,28 @@ Phase margin of an integrator's amplifier
    bench servo adds a crossing below 0.1 Hz. Taking the first crossing gave the
    servo's 90 degrees. The phase margin is now the least over every crossing
    above 1 Hz.
+
+Feedback assistant one dead time late
+   The feedback assistant was steered by a latch that the high-side gate
+   senses set and reset. At idle the inductor current moves each output at the
+   start of the dead time, so the latch switched 5 to 6 ns after the output
+   (whole loop at tt) and every bridge edge left an error charge on the
+   virtual grounds. The integrator bench, with its bridge stand-in timed the
+   same way, read 4.3 fC per bridge edge at tt against 0.15 fC per stream
+   edge. The assistant now reads OUTP and OUTM at the far ends of Rfb, each
+   through an NMOS pass device with its gate on VDDA, a keeper and a sense
+   inverter skewed low. The steering now follows the outputs by 0.2 to 0.4 ns,
+   and the bridge-edge charge reads 1.5 fC at tt and 0.7 to 2.3 fC over the
+   corners (``signoff sim signoff/dabtrim.toml integrator``, schematic). The
+   row vg_bridge_charge holds it under 3 fC. The rest of the charge is not
+   timing: 0.4 ns of lag accounts for about 0.3 fC.
+
+Amplitude peaking at 12.5 kHz
+   To shorten the tone runs we tried a 12.5 kHz tone, whose period holds 50
+   carrier periods. At tt it read an amplitude error of +4.6% (0.4706 V
+   against 0.45 V), against 0.23% at 5 kHz, which misses function_tt (3%).
+   The per-period bridge averages follow the tone with a steady gain above one
+   and a lag, not a start-up tail, so the loop's signal transfer peaks in the
+   upper audio band. The tone bench now runs 6.25 kHz (100 carrier periods).
+   The response above 10 kHz is not part of any row yet; the model's
+   frequency sweeps will record it.

@@ -28,6 +28,15 @@ def test_dc_gain_error_from_averages():
     assert figures["offset_mv"] == pytest.approx(3.0, abs=0.1)
 
 
+def test_dc_overshoot_of_period_averages():
+    (_, _), (switch, _) = DC["segments"]
+    clean = bridge_wave(DC["stop"], [(0, -0.45), (switch, 0.45)])
+    assert dc_figures({"scale": clean[0], "bridge": clean[1]}, 0.9)["overshoot_pct"] == pytest.approx(0, abs=0.1)
+    # Two whole periods at 0.63 V before settling at 0.45 V: 20% of the 0.9 V step.
+    ringing = bridge_wave(DC["stop"], [(0, -0.45), (switch, 0.63), (switch + 2 * CARRIER_PERIOD, 0.45)])
+    assert dc_figures({"scale": ringing[0], "bridge": ringing[1]}, 0.9)["overshoot_pct"] == pytest.approx(20, abs=0.5)
+
+
 def test_dc_swapped_sign_is_large_error():
     (_, _), (switch, _) = DC["segments"]
     time, wave = bridge_wave(DC["stop"], [(0, 0.45), (switch, -0.45)])
