@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabtrim.toml
 STREAMS := build/streams/dc.inc build/streams/power.inc build/streams/fullscale.inc build/streams/tone.inc
 
-.PHONY: all deps streams tone test unit signoff bench clean
+.PHONY: all deps streams tone test unit signoff bench clean layout
 
 all: streams
 
@@ -34,6 +34,13 @@ BENCH ?= dc
 CORNER ?= tt
 bench: streams
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# integrator layout from its script and the kit's PCells, and its picture
+layout:
+	$(PYTHON) layout/integrator.py
+
+doc/integrator_layout.png: layout
+	LAYOUT_GDS=build/gds/integrator.gds LAYOUT_PNG=$@ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -45,7 +45,6 @@ xmo3 od od VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
 xmo4 gi od VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1
 * Miller across the replica device
 xcm gi vx cap_cmim w=26u l=26u
-xcmb vx VSSA cparasitic c=0.1p
 
 * input assistant
 * 20 units: +-(VREF/2)/Rin*(1 + Cz/C1) at the outputs

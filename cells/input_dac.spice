@@ -21,8 +21,6 @@ xkpt DC DT VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 xknt DC DT VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1
 xkpc DT DC VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 xknc DT DC VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1
-xwdt DT VSSA cparasitic c=5f
-xwdc DC VSSA cparasitic c=5f
 
 * DAC switches from VREF and VSSA
 * wide, so the on-resistance is small against Rin

@@ -7,9 +7,6 @@ xrfbm OUTP VGM VSSA rppd w=1u l=96.2u b=7
 * C1, 20 pF, bottom plates on the OTA outputs
 xc1p VGP INTM cap_cmim w=115.35u l=115.35u
 xc1m VGM INTP cap_cmim w=115.35u l=115.35u
-* bottom plate, 10% of C1
-xc1pb INTM VSSA cparasitic c=2p
-xc1mb INTP VSSA cparasitic c=2p
 .ends integrator_network
 
 .subckt integrator VDDA VSSA VREF DIN SENSP SENSM OUTP OUTM VGP VGM INTP INTM IBINT IBFB

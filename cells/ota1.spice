@@ -48,8 +48,6 @@ xm8 OUTM pb VDDA VDDA sg13_lv_pmos w=64u l=2u ng=8
 * 6.25 pF, 5/16 of C1, so the assistants can feed it from their unit currents
 xcc1 MILP CCP cap_cmim w=64.5u l=64.5u
 xcc2 MILM CCM cap_cmim w=64.5u l=64.5u
-xccb1 CCP VSSA cparasitic c=0.6p
-xccb2 CCM VSSA cparasitic c=0.6p
 xrz1 CCP OUTP VSSA rppd w=1u l=30u b=0
 xrz2 CCM OUTM VSSA rppd w=1u l=30u b=0
 
