@@ -23,6 +23,11 @@ bom oms 0 v={vdd/2-vref/2}-v(servo)/2
 vacm oms oma dc 0 ac 0.5 180
 rom oma outm 2
 
+* The extracted netlist needs a start near the virtual-ground level at slow_cold. Without it,
+* gmin stepping fails on the series Rin and Rfb segments and source stepping ends on a false
+* operating point.
+.nodeset v(vgp)={(0.45+vdd/2)/2} v(vgm)={(0.45+vdd/2)/2} v(intp)={vdd/2} v(intm)={vdd/2}
+
 xint vdda 0 vref din sensp sensm outp outm vgp vgm intp intm ibint ibfb integrator
 
 * next stage: R2 || Cz into OTA2's virtual grounds at VDD/2, and wire

@@ -149,6 +149,10 @@ class Part:
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, x0, y0, x1, y1))
 
+    def reserve(self, x0, y0, x1, y1):
+        """Room that the footprint holds beyond its shapes."""
+        self.shapes.append((None, x0, y0, x1, y1))
+
     def pin(self, net, x, y, up, layer=METAL1):
         self.pins.append((net, x, y, up, layer))
 
@@ -300,7 +304,7 @@ def bar_array(kit, name, resistors, order, width, length, dummy_net):
             part.box(METAL1, x - 0.15, bottom_end, x + 0.15, low)
             part.pin(net, x, bottom_end, False)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    part.box(None, x0, min(y0, bottom_end - 0.3), (len(slots) - 1) * pitch + x1, max(y1, top_end + 0.3))
+    part.reserve(x0, min(y0, bottom_end - 0.3), (len(slots) - 1) * pitch + x1, max(y1, top_end + 0.3))
     return part
 
 
@@ -310,7 +314,7 @@ class Floorplan:
     """Rows of footprints, with a channel of Metal3 tracks between rows and Metal4 trunks on the left."""
 
     def __init__(self, kit, devices):
-        self.kit, self.devices, self.rows, self.used = kit, devices, [], set()
+        self.kit, self.devices, self.rows, self.used, self.dummies = kit, devices, [], set(), 0
 
     def device(self, name, units=1, unit=0, flip=False):
         model, nets, sizes = self.devices[name]
@@ -329,13 +333,12 @@ class Floorplan:
         part.flip = flip
         return part
 
-    def dummy(self, like, net):
-        """A unit like one placed, with every terminal on one net."""
-        model, _, sizes = self.devices[like[0]]
-        units = like[1]
-        part = mos(self.kit, f"dummy.{len(self.rows)}.{id(like)}", model, [net] * 4,
-                   microns(sizes["w"]) / units, microns(sizes["l"]), int(sizes.get("ng", "1")) // units)
-        return part
+    def dummy(self, name, units, net):
+        """A unit of a split device with every terminal on one net."""
+        model, _, sizes = self.devices[name]
+        self.dummies += 1
+        return mos(self.kit, f"dummy.{self.dummies}", model, [net] * 4,
+                   microns(sizes["w"]) / units, microns(sizes["l"]), max(1, int(sizes.get("ng", "1")) // units))
 
     def row(self, parts, taps=None):
         """taps: None, 'p' for substrate ties or 'n' for well ties among the parts."""
@@ -402,9 +405,10 @@ class Floorplan:
                 if part.cell is not None:
                     top.add(gdstk.Reference(part.cell, origin, rotation=math.pi if part.flip else 0, x_reflection=part.flip))
                 if part.well:
-                    own = [(b[1], b[2], b[3], b[4]) for b in part.shapes if b[0] == NWELL]
+                    own = [shape[1:] for shape in part.shapes if shape[0] == NWELL]
                     for bx0, by0, bx1, by1 in (boxes(part.cell, NWELL) if part.cell is not None else []) + own:
-                        wells.setdefault((c, part.group), []).append((part.x - x0 + bx0, part.y + by0, part.x - x0 + bx1, part.y + by1))
+                        (ax, ay), (bx, by) = part.at(bx0, by0), part.at(bx1, by1)
+                        wells.setdefault((c, part.group), []).append((min(ax, bx), ay, max(ax, bx), by))
                 for bar_cell, offset in getattr(part, "bars", []):
                     top.add(gdstk.Reference(bar_cell, (part.x - x0 + offset, part.y)))
                 for layer, bx0, by0, bx1, by1 in part.shapes:
@@ -444,13 +448,12 @@ class Floorplan:
         for net, x in trunk_x.items():
             low, high = min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0)
             self.trunks[net] = (x, low, high)
-        return top, tracks
+        return top
 
 
 def guard_rings(top, trunks, box):
     """An n-well ring on VDDA inside a p+ ring on VSSA, each tied to its trunk at the bottom."""
     x0, y0, x1, y1 = box
-    rings = []
     for net, inset, well in (("VDDA", 4.0, True), ("VSSA", 7.0, False)):
         ax0, ay0, ax1, ay1 = x0 - inset, y0 - inset, x1 + inset, y1 + inset
         outer = (ax0 - 0.3, ay0 - 0.3, ax1 + 0.3, ay1 + 0.3)
@@ -488,8 +491,6 @@ def guard_rings(top, trunks, box):
             top.add(gdstk.rectangle((bx0, by0), (bx1, by1), layer=layer[0], datatype=layer[1]))
         top.add(gdstk.rectangle((x - WIRE / 2, tie_y - 0.2), (x + WIRE / 2, low), layer=METAL4[0], datatype=METAL4[1]))
         trunks[net] = (x, tie_y, high)
-        rings.append(net)
-    return rings
 
 
 def draw_trunks(top, trunks):
@@ -504,8 +505,8 @@ def draw_trunks(top, trunks):
 def common_centroid_units(counts, columns, rows):
     """Units of each source spread over a rows x columns array, point-symmetric about its centre.
 
-    Places pair up across the centre; a source with an odd count keeps one unpaired unit, which
-    takes the free place of another odd source's pair."""
+    Places pair up across the centre, and each source takes pairs evenly from the middle outwards.
+    Two sources with odd counts share the middle pair, one unit each, and free places stay empty."""
     places = [(r, c) for r in range(rows) for c in range(columns)]
     order = sorted(places, key=lambda p: ((p[0] - (rows - 1) / 2) ** 2 + (p[1] - (columns - 1) / 2) ** 2, p))
     pairs, seen = [], set()
@@ -514,16 +515,13 @@ def common_centroid_units(counts, columns, rows):
         if place not in seen:
             seen |= {place, mirror}
             pairs.append((place, mirror))
-    grid, queue = {}, []
-    for name, count in counts:
-        queue += [name] * (count // 2)
     odd = [name for name, count in counts if count % 2]
-    for (place, mirror), name in zip(pairs, queue):
-        grid[place] = grid[mirror] = name
-    free = pairs[len(queue):]
-    for (place, mirror), index in zip(free, range(0, len(odd), 2)):
-        grid[place] = odd[index]
-        grid[mirror] = odd[index + 1] if index + 1 < len(odd) else None
+    wanted = [(0.0, tuple(odd[index:index + 2]) + (None,) * (index + 2 > len(odd))) for index in range(0, len(odd), 2)]
+    for name, count in counts:
+        wanted += [((k + 0.5) / (count // 2), (name, name)) for k in range(count // 2)]
+    grid = {}
+    for (place, mirror), (_, names) in zip(pairs, sorted(wanted, key=lambda item: item[0])):
+        grid[place], grid[mirror] = names
     return grid
 
 
@@ -586,7 +584,7 @@ def draw(kit, library):
     left = sorted(set(devices) - plan.used)
     if left:
         raise SystemExit(f"not placed: {', '.join(left)}")
-    top, tracks = plan.build(library, "integrator")
+    top = plan.build(library, "integrator")
     (x0, y0), (x1, y1) = top.bounding_box()
     x0 = min(x0, min(x for x, _, _ in plan.trunks.values()) - 0.5)
     guard_rings(top, plan.trunks, (x0, y0, x1, y1))
@@ -607,16 +605,16 @@ def draw_assist(plan, devices, assist):
     grid = common_centroid_units(sources, columns, rows)
     taken = {name: 0 for name, _ in sources}
     for r in range(rows):
-        parts = [plan.dummy((assist + "xmis", 20), "VDDA")]
+        parts = [plan.dummy(assist + "xmis", 20, "VDDA")]
         for c in range(columns):
             name = grid.get((r, c))
             if name is None:
-                parts.append(plan.dummy((assist + "xmis", 20), "VDDA"))
+                parts.append(plan.dummy(assist + "xmis", 20, "VDDA"))
                 continue
             count = dict(sources)[name]
             parts.append(plan.device(assist + name, count, taken[name]))
             taken[name] += 1
-        parts.append(plan.dummy((assist + "xmis", 20), "VDDA"))
+        parts.append(plan.dummy(assist + "xmis", 20, "VDDA"))
         plan.row(parts, taps="n")
 
     switches = ("xsi1", "xsi2", "xsic1", "xsic2", "xsim1", "xsim2", "xsf1", "xsf2", "xsfc1", "xsfc2", "xsfm1", "xsfm2")
