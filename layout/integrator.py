@@ -544,11 +544,7 @@ def draw(kit, library):
     # Miller capacitors and the replica's
     plan.row([plan.device(core + "xcc1"), plan.device(core + "xcc2"), plan.device(assist + "xcm")])
 
-    # long resistors
-    plan.row([plan.device(core + name) for name in ("xrc1", "xrc2", "xrd1", "xrd2")]
-             + [plan.device(assist + name) for name in ("xrh1", "xrh2", "xrrep")])
-
-    # Rin and Rfb in one interdigitated array, split into their eight straight segments
+    # Rin and Rfb in one interdigitated array of their straight segments, then the long resistors
     members = {"A": dac + "xrinp", "B": dac + "xrinm", "C": network + "xrfbp", "D": network + "xrfbm"}
     ends = {}
     for letter, name in members.items():
@@ -562,7 +558,9 @@ def draw(kit, library):
     bar = snap(length + int(sizes["b"]) * (2 / 1.85 * (width + 0.006) + 0.18) / segments)
     order = "ABCDDCBA" * (segments // 2)
     plan.row([bar_array(kit, "rarray", ends, order, width, bar, "VSSA"),
-              plan.device(core + "xrz1"), plan.device(core + "xrz2")])
+              plan.device(core + "xrz1"), plan.device(core + "xrz2")]
+             + [plan.device(core + name) for name in ("xrc1", "xrc2", "xrd1", "xrd2")]
+             + [plan.device(assist + name) for name in ("xrh1", "xrh2", "xrrep")])
 
     # OTA1 NMOS: loads cross-coupled, then bias, CMFB and second stage
     plan.row([plan.device(core + "xm3", 2, 0), plan.device(core + "xm4", 2, 0)]
