@@ -36,7 +36,7 @@ def snap(value):
 # schematic
 
 def read_schematic():
-    """Flat list of (name, model, nets, sizes) below the integrator, without wire loads."""
+    """Every device below the integrator by its flat name, as (model, nets, sizes), without wire loads."""
     subcircuits = {}
     for path in SCHEMATIC:
         lines = []
@@ -77,8 +77,8 @@ def read_schematic():
 
 
 def microns(text):
-    scale = {"u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    text = text.lower().rstrip("m") if text.lower().endswith("um") else text.lower()
+    scale = {"u": 1, "n": 1e-3, "p": 1e-6}
+    text = text.lower()
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
 
 
