@@ -544,8 +544,9 @@ def draw(kit, library):
     # Miller capacitors and the replica's
     plan.row([plan.device(core + "xcc1"), plan.device(core + "xcc2"), plan.device(assist + "xcm")])
 
-    # Rin and Rfb in one interdigitated array of their straight segments, then the long resistors
-    members = {"A": dac + "xrinp", "B": dac + "xrinm", "C": network + "xrfbp", "D": network + "xrfbm"}
+    # Rin, Rfb and the assistants' copy of Rin in one interdigitated array of straight segments,
+    # then the long resistors
+    members = {"A": dac + "xrinp", "B": dac + "xrinm", "C": network + "xrfbp", "D": network + "xrfbm", "E": assist + "xrrep"}
     ends = {}
     for letter, name in members.items():
         _, nets, sizes = devices[name]
@@ -556,11 +557,11 @@ def draw(kit, library):
     # Each bar keeps the schematic's resistance: the bends' share of leff goes into the bars.
     width, length = microns(sizes["w"]), microns(sizes["l"])
     bar = snap(length + int(sizes["b"]) * (2 / 1.85 * (width + 0.006) + 0.18) / segments)
-    order = "ABCDDCBA" * (segments // 2)
+    order = "ABCDEEDCBA" * (segments // 2)
     plan.row([bar_array(kit, "rarray", ends, order, width, bar, "VSSA"),
               plan.device(core + "xrz1"), plan.device(core + "xrz2")]
              + [plan.device(core + name) for name in ("xrc1", "xrc2", "xrd1", "xrd2")]
-             + [plan.device(assist + name) for name in ("xrh1", "xrh2", "xrrep")])
+             + [plan.device(assist + name) for name in ("xrh1", "xrh2")])
 
     # OTA1 NMOS: loads cross-coupled, then bias, CMFB and second stage
     plan.row([plan.device(core + "xm3", 2, 0), plan.device(core + "xm4", 2, 0)]
