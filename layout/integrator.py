@@ -13,6 +13,10 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = [ROOT / "cells" / name for name in ("ota1.spice", "assist.spice", "input_dac.spice", "integrator.spice")]
 PORTS = "VDDA VSSA VREF DIN SENSP SENSM OUTP OUTM VGP VGM INTP INTM IBINT IBFB".split()
+# differential nets whose tracks and trunks are drawn to the same length
+PAIRS = [("VGP", "VGM"), ("INTP", "INTM"), ("OUTP", "OUTM"), ("SENSP", "SENSM"), ("ccp", "ccm"), ("milp", "milm"),
+         ("dt", "dc"), ("xdac/rp", "xdac/rm"), ("xassist/fp", "xassist/fm"), ("xassist/q", "xassist/qb")]
+PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
@@ -310,6 +314,17 @@ def bar_array(kit, name, resistors, order, width, length, dummy_net):
 
 # placement
 
+def side_by_side(nets):
+    """Nets in drawing order: single nets first, then each differential pair with a free place on
+    either side, so that both halves of a pair see the same neighbours."""
+    nets = sorted(set(nets))
+    order = [net for net in nets if PARTNER.get(net) not in nets]
+    for first, second in PAIRS:
+        if first in nets and second in nets:
+            order += [None, first, second]
+    return order + [None] * (len(order) > len(nets))
+
+
 class Floorplan:
     """Rows of footprints, with a channel of Metal3 tracks between rows and Metal4 trunks on the left."""
 
@@ -380,8 +395,9 @@ class Floorplan:
         for c, (rising, falling) in enumerate(channels):
             y += MARGIN
             for half, nets in ((0, rising), (1, falling)):
-                for net in nets:
-                    tracks[c, half, net] = snap(y)
+                for net in side_by_side(nets):
+                    if net is not None:
+                        tracks[c, half, net] = snap(y)
                     y += TRACK_PITCH
             y += MARGIN - TRACK_PITCH + WIRE
             if c < len(self.rows):
@@ -393,8 +409,8 @@ class Floorplan:
         spans = {}
         for (c, half, net), track_y in tracks.items():
             spans.setdefault(net, []).append(track_y)
-        trunk_nets = sorted(net for net, ys in spans.items() if len(ys) > 1 or net in PORTS)
-        trunk_x = {net: snap(-2.0 - TRUNK_PITCH * index) for index, net in enumerate(trunk_nets)}
+        trunk_nets = side_by_side(net for net, ys in spans.items() if len(ys) > 1 or net in PORTS or PARTNER.get(net) in spans)
+        trunk_x = {net: snap(-2.0 - TRUNK_PITCH * index) for index, net in enumerate(trunk_nets) if net is not None}
 
         reach, wells = {}, {}
         for c, parts in enumerate(self.rows):
@@ -437,6 +453,9 @@ class Floorplan:
         # tracks and trunks
         for (c, half, net), track_y in tracks.items():
             xs = reach[c, half, net] + ([trunk_x[net]] if net in trunk_x else [])
+            partner = PARTNER.get(net)
+            if (c, half, partner) in reach:
+                xs += reach[c, half, partner] + ([trunk_x[partner]] if partner in trunk_x else [])
             left, right = min(xs) - 0.15, max(xs) + 0.15
             if right - left < 1.0:
                 right = left + 1.0
@@ -446,7 +465,8 @@ class Floorplan:
                 top.add(gdstk.rectangle((x - CUT / 2, track_y - CUT / 2), (x + CUT / 2, track_y + CUT / 2), layer=VIA3[0], datatype=VIA3[1]))
         self.trunks = {}
         for net, x in trunk_x.items():
-            low, high = min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0)
+            ys = spans[net] + (spans[PARTNER[net]] if PARTNER.get(net) in trunk_x else [])
+            low, high = min(ys), max(max(ys), min(ys) + 1.0)
             self.trunks[net] = (x, low, high)
         return top
 
