@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabtrim.toml
 STREAMS := build/streams/dc.inc build/streams/power.inc build/streams/fullscale.inc build/streams/tone.inc
 
-.PHONY: all deps streams tone test unit signoff bench split-rail clean
+.PHONY: all deps streams tone test unit signoff bench split-rail clean layout
 
 all: streams
 
@@ -36,8 +36,15 @@ bench: streams
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # offset against split rails at code 32 without mismatch, tt devices at 0 C
-split-rail: streams
+split-rail: streams layout
 	$(SIGNOFF) sim $(CONFIG) split_rail --corner tt --at temp=0
+
+# integrator layout from its script and the kit's PCells, and its picture
+layout:
+	$(PYTHON) layout/integrator.py
+
+doc/integrator_layout.png: layout
+	LAYOUT_GDS=build/gds/integrator.gds LAYOUT_PNG=$@ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build
