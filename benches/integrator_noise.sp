@@ -14,8 +14,6 @@ iibfb vdda ibfb {vdd/320k}
 * The far ends of Rfb sit on 2 ohm sources at VDD/2 +- VREF/2, which balances DIN high,
 * moved by the servo.
 vdin din 0 {vdd}
-vsensp sensp 0 {vdd}
-vsensm sensm 0 0
 bop ops 0 v={vdd/2+vref/2}+v(servo)/2
 vacp ops opa dc 0 ac 0.5
 rop opa outp 2
@@ -28,7 +26,7 @@ rom oma outm 2
 * operating point.
 .nodeset v(vgp)={(0.45+vdd/2)/2} v(vgm)={(0.45+vdd/2)/2} v(intp)={vdd/2} v(intm)={vdd/2}
 
-xint vdda 0 vref din sensp sensm outp outm vgp vgm intp intm ibint ibfb integrator
+xint vdda 0 vref din outp outm vgp vgm intp intm ibint ibfb integrator
 
 * next stage: R2 || Cz into OTA2's virtual grounds at VDD/2, and wire
 vg2 vg2 0 {vdd/2}

@@ -12,10 +12,10 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = [ROOT / "cells" / name for name in ("ota1.spice", "assist.spice", "input_dac.spice", "integrator.spice")]
-PORTS = "VDDA VSSA VREF DIN SENSP SENSM OUTP OUTM VGP VGM INTP INTM IBINT IBFB".split()
+PORTS = "VDDA VSSA VREF DIN OUTP OUTM VGP VGM INTP INTM IBINT IBFB".split()
 # differential nets whose tracks and trunks are drawn to the same length
-PAIRS = [("VGP", "VGM"), ("INTP", "INTM"), ("OUTP", "OUTM"), ("SENSP", "SENSM"), ("ccp", "ccm"), ("milp", "milm"),
-         ("dt", "dc"), ("xdac/rp", "xdac/rm"), ("xassist/fp", "xassist/fm"), ("xassist/q", "xassist/qb")]
+PAIRS = [("VGP", "VGM"), ("INTP", "INTM"), ("OUTP", "OUTM"), ("ccp", "ccm"), ("milp", "milm"),
+         ("dt", "dc"), ("xdac/rp", "xdac/rm"), ("xassist/fp", "xassist/fm"), ("xassist/sop", "xassist/som")]
 PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -612,9 +612,9 @@ def draw(kit, library):
 
 
 def draw_assist(plan, devices, assist):
-    """Assistants: sinks and the replica amplifier, the PMOS source array, then the switches and latch."""
+    """Assistants: sinks and the replica amplifier, the PMOS source array, then the switches and output sense."""
     sinks = ("xmf0", "xmf1", "xmot", "xmo1", "xmo2", "xmkp", "xmkm", "xmcp", "xmcm", "xmlp", "xmlm")
-    logic_n = ("xnor1/xmna", "xnor1/xmnb", "xnor2/xmna", "xnor2/xmnb", "xbp/xmn", "xbm/xmn")
+    logic_n = ("xpop", "xpom", "xbp/xmn", "xbm/xmn")
     plan.row([plan.device(assist + name) for name in sinks[:5] + logic_n], taps="p")
     plan.row([plan.device(assist + name) for name in sinks[5:]], taps="p")
 
@@ -637,7 +637,7 @@ def draw_assist(plan, devices, assist):
         plan.row(parts, taps="n")
 
     switches = ("xsi1", "xsi2", "xsic1", "xsic2", "xsim1", "xsim2", "xsf1", "xsf2", "xsfc1", "xsfc2", "xsfm1", "xsfm2")
-    logic_p = ("xnor1/xmpa", "xnor1/xmpb", "xnor2/xmpa", "xnor2/xmpb", "xbp/xmp", "xbm/xmp")
+    logic_p = ("xkop", "xkom", "xbp/xmp", "xbm/xmp")
     plan.row([plan.device(assist + name) for name in switches + ("xmo3", "xmo4") + logic_p], taps="n")
 
 
