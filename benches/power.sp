@@ -1,19 +1,36 @@
 dabtrim power: efficiency at a steady 8 mW in 36 ohm
-.include full_loop.inc
+.include packaged_loop.inc
 .include trim_pins.inc
 .include ../build/streams/power.inc
 
 vsupply supply 0 {vdd}
-.param density=0.798
+.param density=0.804
 .include settled_start.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(supply) v(vref_s) i(vsensa) i(vsensp) i(vref) v(loadp) v(loadm)
+save v(vdda) v(vssa) v(vddp) v(vssp) v(vref) v(outp) v(outm)
+save v(xdut.xbridge.gpp) v(xdut.xbridge.gpm) v(xdut.xbridge.gnp) v(xdut.xbridge.gnm)
 tran 5n 31u
 let supply_w = v(supply) * (i(vsensa) + i(vsensp)) - v(vref_s) * i(vref)
 let load_w = (v(loadp) - v(loadm))^2 / 36
-wrdata power.dat supply_w load_w
+let supply_v = v(supply)
+let vref_v = v(vref_s)
+* rails on chip, each against its own ground, less its pin's source
+let vdda_error = v(vdda) - v(vssa) - v(supply)
+let vddp_error = v(vddp) - v(vssp) - v(supply)
+let vref_error = v(vref) - v(vssa) - v(vref_s)
+* bridge switches, drain less source and drain less gate
+let pp_ds = v(outp) - v(vddp)
+let pp_dg = v(outp) - v(xdut.xbridge.gpp)
+let pm_ds = v(outm) - v(vddp)
+let pm_dg = v(outm) - v(xdut.xbridge.gpm)
+let np_ds = v(outp) - v(vssp)
+let np_dg = v(outp) - v(xdut.xbridge.gnp)
+let nm_ds = v(outm) - v(vssp)
+let nm_dg = v(outm) - v(xdut.xbridge.gnm)
+wrdata power.dat supply_w load_w supply_v vref_v vdda_error vddp_error vref_error pp_ds pp_dg pm_ds pm_dg np_ds np_dg nm_ds nm_dg
 .endc
 .end

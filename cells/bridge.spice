@@ -49,19 +49,48 @@ xsm1 gpm sm1 VDDA VSSA bridge_inv wn=0.5u wp=1u
 xsm2 sm1 sm2 VDDA VSSA bridge_inv wn=1u wp=2u
 xsm3 sm2 SENSM VDDA VSSA bridge_inv wn=2u wp=4u
 
-* bridge rail decoupling, 8 x 12 pF
-* The load current reverses in the VDDP and VSSP pins at every dead time. With 1 nH pins and no
-* decap the rail rang between 0.65 and 1.85 V at tt; with 97 pF it stays within 1.03 to 1.36 V.
-xdec1 VDDP VSSP cap_cmim w=90u l=90u
-xdec2 VDDP VSSP cap_cmim w=90u l=90u
-xdec3 VDDP VSSP cap_cmim w=90u l=90u
-xdec4 VDDP VSSP cap_cmim w=90u l=90u
-xdec5 VDDP VSSP cap_cmim w=90u l=90u
-xdec6 VDDP VSSP cap_cmim w=90u l=90u
-xdec7 VDDP VSSP cap_cmim w=90u l=90u
-xdec8 VDDP VSSP cap_cmim w=90u l=90u
+* bridge rail decoupling, 583 pF plain and 583 pF through 1.85 ohm
+* The load current reverses in the VDDP and VSSP pins at every dead time, and each hard edge
+* swings the outputs in about 0.2 ns. The plain bank supplies that edge's charge, because with
+* the damped bank alone the rail dipped 0.28 V. The two 1 nH pins and the plain bank resonate
+* near 150 MHz with a 1.85 ohm impedance, so the damper is sized to match.
+xdec1 VDDP VSSP cap_cmim w=180u l=180u
+xdec2 VDDP VSSP cap_cmim w=180u l=180u
+xdec3 VDDP VSSP cap_cmim w=180u l=180u
+xdec4 VDDP VSSP cap_cmim w=180u l=180u
+xdec5 VDDP VSSP cap_cmim w=180u l=180u
+xdec6 VDDP VSSP cap_cmim w=180u l=180u
+xdec7 VDDP VSSP cap_cmim w=180u l=180u
+xdec8 VDDP VSSP cap_cmim w=180u l=180u
+xdec9 VDDP VSSP cap_cmim w=180u l=180u
+xdec10 VDDP VSSP cap_cmim w=180u l=180u
+xdec11 VDDP VSSP cap_cmim w=180u l=180u
+xdec12 VDDP VSSP cap_cmim w=180u l=180u
+xdecd1 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd2 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd3 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd4 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd5 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd6 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd7 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd8 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd9 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd10 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd11 VDDP vddp_damp cap_cmim w=180u l=180u
+xdecd12 VDDP vddp_damp cap_cmim w=180u l=180u
+xdamp vddp_damp VSSP VSSP rppd w=108u l=0.5u b=0
 * decap bottom plates to substrate, about 10%
-xwdec VSSP VSSA cparasitic c=10p
+xwdec VSSP VSSA cparasitic c=58p
+xwdecd vddp_damp VSSA cparasitic c=58p
+
+* output clamps
+* In the dead time the load current runs through a clamp, which holds the off switches to the
+* rail plus about 0.3 V instead of the body diode's 0.45 to 0.55 V. Each clamp is 4000 cells of
+* 1 x 0.3 um, for 0.31 V at 25 mA (fast_cold) and 7 uA reverse at 1.2 V (tt).
+xclpp OUTP VDDP VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
+xclpm OUTM VDDP VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
+xclnp VSSP OUTP VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
+xclnm VSSP OUTM VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
 
 * wire loads: gate nets run along the switch arrays
 xwgpp gpp VSSP cparasitic c=100f

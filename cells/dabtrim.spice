@@ -20,6 +20,20 @@ xcmp VDDA VSSA carp carm drva drvb ibcmp comparator
 * buffers and H-bridge
 xbridge VDDA VSSA VDDP VSSP drva drvb OUTP OUTM SENSP SENSM bridge
 
+* analog rail and reference decoupling
+* Each bank and the 1 nH of its pin and of VSSA form a series RLC, so each rppd damper is sized
+* near sqrt(2 nH / C): 48.6 pF with 6.4 ohm, 24.3 pF with 9.1 ohm.
+xdeca1 VDDA vdda_damp cap_cmim w=90u l=90u
+xdeca2 VDDA vdda_damp cap_cmim w=90u l=90u
+xdeca3 VDDA vdda_damp cap_cmim w=90u l=90u
+xdeca4 VDDA vdda_damp cap_cmim w=90u l=90u
+xdampa vdda_damp VSSA VSSA rppd w=31u l=0.5u b=0
+xdecr1 VREF vref_damp cap_cmim w=90u l=90u
+xdecr2 VREF vref_damp cap_cmim w=90u l=90u
+xdampr vref_damp VSSA VSSA rppd w=22u l=0.5u b=0
+xwdeca vdda_damp VSSA cparasitic c=5p
+xwdecr vref_damp VSSA cparasitic c=2.4p
+
 * wire loads between blocks
 * The feedback taps run from the bridge to the integrator across the macro,
 * about 300 um each; the virtual grounds also reach the trim ladder.

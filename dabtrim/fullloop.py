@@ -12,6 +12,8 @@ import argparse
 import os
 from pathlib import Path
 
+import numpy as np
+
 from . import CARRIER_PERIOD
 from .measure import fundamental, pairs_per_period, period_average
 from .stream import modulate, pwl_points, schedule, write_source
@@ -22,12 +24,18 @@ US = 1e-6
 
 # Density segments (start, density) and windows (start, carrier periods).
 DC = {"segments": [(0, 0.25), (31 * US, 0.75)], "stop": 62 * US, "windows": [(10 * US, 13), (41 * US, 13)]}
-POWER = {"segments": [(0, 0.798)], "stop": 31 * US, "window": (10 * US, 13)}
+POWER = {"segments": [(0, 0.804)], "stop": 31 * US, "window": (10 * US, 13)}
 IDLE = {"window": (25 * US, 13)}
 FULLSCALE = {"segments": [(0, 0.95)], "stop": 26 * US, "window": (5 * US, 13)}
 TONE = {"frequency": 5e3, "amplitude": 0.5, "stop": 231 * US, "window": 30 * US}
 
 STREAMS = {"dc": DC, "power": POWER, "fullscale": FULLSCALE}
+
+# On-chip rails, each as its error against its pin's source, and the bridge switches.
+RAILS = {"vdda": ("vdda_error", "supply_v"), "vddp": ("vddp_error", "supply_v"), "vref": ("vref_error", "vref_v")}
+SWITCHES = ("pp", "pm", "np", "nm")
+STRESS_COLUMNS = [f"{switch}_{pair}" for switch in SWITCHES for pair in ("ds", "dg")]
+PACKAGE_COLUMNS = ["supply_v", "vref_v", "vdda_error", "vddp_error", "vref_error", *STRESS_COLUMNS]
 
 
 def write_streams(folder, seed=SEED):
@@ -63,7 +71,31 @@ def power_figures(table):
     load = period_average(table["scale"], table["load_w"], start, periods)
     if supply <= 0:
         raise MeasureError(f"the supply delivers {supply * 1e3:.4g} mW")
-    return {"load_mw": load * 1e3, "supply_mw": supply * 1e3, "efficiency_pct": load / supply * 100}
+    figures = {"load_mw": load * 1e3, "supply_mw": supply * 1e3, "efficiency_pct": load / supply * 100}
+    return figures | package_figures(table, start, periods)
+
+
+def window_peak(time, values, start, periods):
+    """Largest magnitude over whole carrier periods from start."""
+    stop = start + periods * CARRIER_PERIOD
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(values[inside])))
+
+
+def package_figures(table, start, periods):
+    """Worst rail excursion in % of its pin's source, and each switch's peak Vds and Vdg."""
+    figures = {}
+    for rail, (error, source) in RAILS.items():
+        if np.any(table[source] <= 0):
+            raise MeasureError(f"the pin source {source} is not positive")
+        share = table[error] / table[source]
+        figures[f"{rail}_excursion_pct"] = window_peak(table["scale"], share, start, periods) * 100
+    for column in STRESS_COLUMNS:
+        figures[f"switch_{column}_v"] = window_peak(table["scale"], table[column], start, periods)
+    figures["switch_peak_v"] = max(figures[f"switch_{column}_v"] for column in STRESS_COLUMNS)
+    return figures
 
 
 def idle_figures(table):
@@ -98,19 +130,20 @@ def main(argv=None):
     if args.bench == "dc":
         figures = dc_figures(read_table(path, ["bridge"]), environment("vref"))
     elif args.bench == "power":
-        figures = power_figures(read_table(path, ["supply_w", "load_w"]))
+        figures = power_figures(read_table(path, ["supply_w", "load_w", *PACKAGE_COLUMNS]))
     elif args.bench == "idle":
         figures = idle_figures(read_table(path, ["supply_a"]))
     elif args.bench == "tone":
         figures = tone_figures(read_table(path, ["bridge"]), environment("vref"))
     else:
-        counts = fullscale_figures(read_table(path, ["compa", "compb"]), environment("vdd"))
+        table = read_table(path, ["compa", "compb", *PACKAGE_COLUMNS])
+        counts = fullscale_figures(table, environment("vdd"))
         # Both outputs are judged, each by its least and its most.
         for name in ("a", "b"):
             least, most = counts[name]
             print_figure("pairs_per_period", least)
             print_figure("pairs_per_period", most)
-        return 0
+        figures = package_figures(table, *FULLSCALE["window"])
     for name, value in figures.items():
         print_figure(name, value)
     return 0

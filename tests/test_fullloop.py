@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from dabtrim import CARRIER_PERIOD
-from dabtrim.fullloop import DC, FULLSCALE, TONE, dc_figures, fullscale_figures, main, power_figures, tone_figures, write_streams
+from dabtrim.fullloop import (DC, FULLSCALE, PACKAGE_COLUMNS, POWER, TONE, dc_figures, fullscale_figures, main, package_figures,
+                              power_figures, tone_figures, write_streams)
 from dabtrim.waveform import MeasureError
 
 
@@ -40,13 +41,48 @@ def test_dc_short_run_fails():
         dc_figures({"scale": time, "bridge": wave}, 0.9)
 
 
+def quiet_package(time, supply=1.2, reference=0.9):
+    """Pin sources and on-chip columns of a package that neither rings nor drops."""
+    table = {"scale": time, "supply_v": np.full_like(time, supply), "vref_v": np.full_like(time, reference)}
+    for column in PACKAGE_COLUMNS[2:]:
+        table[column] = np.zeros_like(time)
+    return table
+
+
 def test_power_efficiency():
     time = np.linspace(0, 62e-6, 20001)
-    figures = power_figures({"scale": time, "supply_w": np.full_like(time, 10e-3), "load_w": np.full_like(time, 8e-3)})
+    table = quiet_package(time) | {"supply_w": np.full_like(time, 10e-3), "load_w": np.full_like(time, 8e-3)}
+    figures = power_figures(table)
     assert figures["efficiency_pct"] == pytest.approx(80)
     assert figures["load_mw"] == pytest.approx(8)
     with pytest.raises(MeasureError):
-        power_figures({"scale": time, "supply_w": -np.ones_like(time), "load_w": np.ones_like(time)})
+        power_figures(table | {"supply_w": -np.ones_like(time)})
+
+
+def test_rail_excursion_and_switch_peaks():
+    time = np.linspace(0, 31e-6, 31001)
+    table = quiet_package(time)
+    start, periods = POWER["window"]
+    # A 0.15 V dip of VDDP inside the window, and a larger one before it that the window leaves out.
+    table["vddp_error"][(time > 15e-6) & (time < 15.01e-6)] = -0.15
+    table["vddp_error"][(time > 2e-6) & (time < 2.01e-6)] = -0.5
+    table["vref_error"][time > 20e-6] = 0.018
+    # The low side of OUTM sees VDDP plus a diode drop, the high side of OUTP a diode drop below ground.
+    table["nm_ds"][(time > 12e-6) & (time < 12.006e-6)] = 1.95
+    table["pp_ds"][(time > 13e-6) & (time < 13.006e-6)] = -1.9
+    figures = package_figures(table, start, periods)
+    assert figures["vddp_excursion_pct"] == pytest.approx(12.5)
+    assert figures["vref_excursion_pct"] == pytest.approx(2.0)
+    assert figures["vdda_excursion_pct"] == 0
+    assert figures["switch_pp_ds_v"] == pytest.approx(1.9)
+    assert figures["switch_nm_ds_v"] == pytest.approx(1.95)
+    assert figures["switch_peak_v"] == pytest.approx(1.95)
+
+
+def test_package_window_outside_run_fails():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError):
+        package_figures(quiet_package(time), *POWER["window"])
 
 
 def test_fullscale_pairs_on_both_outputs():
