@@ -3,7 +3,7 @@
 
 * supply, reference and output pins, each through 0.1 ohm
 * The package's 1 nH in series with each pin is in packaged_loop.inc, which only the power and
-* fullscale decks use, because the pins make a run longer.
+* fullscale decks use, because the pins made the power run at tt 1.9 times as long.
 vsensa supply vdda_s 0
 rvdda vdda_s VDDA 0.1
 vsensp supply vddp_s 0

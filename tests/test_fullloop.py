@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -79,6 +82,21 @@ def test_rail_excursion_and_switch_peaks():
     assert figures["switch_peak_v"] == pytest.approx(1.95)
 
 
+@pytest.mark.parametrize("high, low", [(1.9, 1.95), (1.95, 1.9)])
+def test_switch_peak_takes_the_larger_in_either_order(high, low):
+    time = np.linspace(0, 31e-6, 31001)
+    table = quiet_package(time)
+    table["pp_dg"][(time > 12e-6) & (time < 12.006e-6)] = -high
+    table["np_ds"][(time > 14e-6) & (time < 14.006e-6)] = low
+    assert package_figures(table, *POWER["window"])["switch_peak_v"] == pytest.approx(max(high, low))
+
+
+def test_power_without_package_columns_fails(tmp_path):
+    (tmp_path / "power.dat").write_text(" time supply_w load_w\n 0 1 1\n 1 1 1\n 2 1 1\n")
+    with pytest.raises(MeasureError):
+        main(["power", str(tmp_path)])
+
+
 def test_package_window_outside_run_fails():
     time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(MeasureError):
@@ -118,3 +136,10 @@ def test_missing_reference_fails(tmp_path, monkeypatch):
     (tmp_path / "dc.dat").write_text(" time bridge\n 0 0\n 1 0\n 2 0\n")
     with pytest.raises(MeasureError):
         main(["dc", str(tmp_path)])
+
+
+@pytest.mark.parametrize("bench, plan", [("power", POWER), ("fullscale", FULLSCALE)])
+def test_deck_density_matches_stream(bench, plan):
+    deck = (Path(__file__).resolve().parents[1] / "benches" / f"{bench}.sp").read_text()
+    (density,) = re.findall(r"^\.param density=([0-9.]+)", deck, re.M)
+    assert float(density) == plan["segments"][0][1]
