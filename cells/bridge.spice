@@ -85,8 +85,8 @@ xwdecd vddp_damp VSSA cparasitic c=58p
 
 * output clamps
 * In the dead time the load current runs through a clamp, which holds the off switches to the
-* rail plus about 0.3 V instead of the body diode's 0.45 to 0.55 V. Each clamp is 4000 cells of
-* 1 x 0.3 um, for 0.31 V at 25 mA (fast_cold) and 7 uA reverse at 1.2 V (tt).
+* rail plus about 0.3 V instead of the body diode's 0.44 to 0.56 V at 25 mA. Each clamp is 4000
+* cells of 1 x 0.3 um, for 0.31 V at 25 mA (fast_cold) and 7 uA reverse at 1.32 V (tt).
 xclpp OUTP VDDP VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
 xclpm OUTM VDDP VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
 xclnp VSSP OUTP VSSP schottky_nbl1 l=1u w=0.3u Nx=80 Ny=50
