@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dabtrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS := build/streams/dc.inc build/streams/power.inc build/streams/fullscale.inc build/streams/tone.inc
 
 .PHONY: all deps streams tone test unit signoff bench split-rail clean layout
@@ -18,21 +19,22 @@ $(STREAMS) &: dabtrim/fullloop.py dabtrim/stream.py
 	$(PYTHON) -m dabtrim.fullloop streams build/streams
 
 # main job: the 6.25 kHz tone through the whole macro at the typical corner
-tone: deps streams
+tone: deps streams layout
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: streams
-	$(SIGNOFF) run $(CONFIG)
+# every configuration, each to its verdict, and fail if any fails
+signoff: streams layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
 # one bench at one corner while designing: make bench BENCH=dc CORNER=tt
 BENCH ?= dc
 CORNER ?= tt
-bench: streams
+bench: streams layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # offset against split rails at code 32 without mismatch, tt devices at 0 C
@@ -40,7 +42,7 @@ split-rail: streams layout
 	$(SIGNOFF) sim $(CONFIG) split_rail --corner tt --at temp=0
 
 # integrator layout from its script and the kit's PCells, and its picture
-layout:
+layout: deps
 	$(PYTHON) layout/integrator.py
 
 doc/integrator_layout.png: layout

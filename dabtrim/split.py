@@ -3,7 +3,8 @@
     python3 -m dabtrim.split
 
 Runs from signoff as a command bench at one corner, without mismatch. The
-harness is benches/full_loop.inc with the VDDA pin on a source of its own. Four
+harness is benches/full_loop.inc with the VDDA pin on a source of its own, while DIN,
+SQW and the trim pins keep the VDDP source's level. Four
 processes forked from one loaded circuit run VDDA and VDDP at 1.1 and 1.32 V
 each, and each prints the bridge average, the DAC nodes' average difference
 and the feedback assistant's net current into the Miller nodes.
@@ -35,7 +36,7 @@ def deck(header, netlist):
     harness = (ROOT / "benches" / "full_loop.inc").read_text()
     if "vsensa supply " not in harness:
         raise MeasureError("benches/full_loop.inc no longer feeds VDDA from vsensa on the supply node")
-    harness = harness.replace("vsensa supply ", "vsensa supplya ").replace(".include ../cells/", f".include {ROOT}/cells/")
+    harness = harness.replace("vsensa supply ", "vsensa supplya ").replace(".include whole_macro.inc", f".include {ROOT}/benches/whole_macro.inc")
     lines = ["dabtrim split rails", f'.include "{header}"', f'.include "{netlist}"', harness,
              f'.include "{ROOT / "benches" / "trim_pins.inc"}"', ".param density=0.5",
              f'.include "{ROOT / "benches" / "settled_start.inc"}"',
