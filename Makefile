@@ -37,3 +37,9 @@ bench: streams
 
 clean:
 	rm -rf build
+
+# shortest benches at the crossing corners, outside CI; writes doc/crossings.rst
+.PHONY: crossings
+crossings: deps streams
+	$(PYTHON) -m dabtrim.crossings run benches/crossings.toml build/crossings --signoff $(SIGNOFF) --jobs 2
+	$(PYTHON) -m dabtrim.crossings doc build/crossings/results.json doc/crossings.rst
