@@ -144,7 +144,7 @@ def run(config_path, folder, signoff, jobs):
         "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "commit": git("rev-parse", "HEAD").strip(),
         "subject": git("log", "-1", "--format=%s").strip(),
-        "uncommitted": [line[3:] for line in git("status", "--porcelain").splitlines()],
+        "uncommitted": [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()],
         "signoff": version([signoff, "--version"], r"\d+\.\d+\w*"),
         "ngspice": version(["ngspice", "-v"], r"ngspice-\d+"),
         "config": str(config_path),
