@@ -23,8 +23,8 @@ WHOLE_MACRO = ("power", "fullscale")
 
 WHY = {
     "ss_bcs_cold": "The slowest transistors at the least headroom, while the RC delays (the comparator's "
-                   "hold, the integrators' time constants) are shortest and the VDD/(2 R0) bias currents "
-                   "largest.",
+                   "hold and dead time, the integrators' time constants) are shortest and the low R0 raises "
+                   "the VDD/(2 R0) bias currents.",
     "ff_low_hot": "Fast transistors at the low supply and at 70 C, where their leakage is highest and their "
                   "thresholds lowest. The locked corners put fast transistors only at 1.32 V and 0 C.",
     "ff_wcs_cold": "The fastest transistors against the longest RC delays and the highest resistance in the "
@@ -253,7 +253,7 @@ def document(results, limits):
     out += paragraph(
         "The locked corners move the resistors and capacitors with the transistors (wcs with ss, bcs with ff), "
         "each at one supply and temperature. The specification's ranges (1.1 to 1.32 V, 0 to 70 C) and the "
-        "independent spread of the passives also allow the crossings below. We run the shortest bench of each "
+        "independent spread of the passives also allow the crossings below. We run the short benches of each "
         "block there once, outside CI, with the whole-macro power and fullscale benches. The stability, "
         "start-up, noise, power and fullscale benches are those of the sign-off, and the block benches used "
         "while designing run with them.")
