@@ -1,5 +1,8 @@
 dabtrim fullscale: comparator pulses at 90% of full scale
 .include packaged_loop.inc
+* At trtol 50 the comparator's blanking latch rang at mid-rail and flipped back in one step
+* at the ff_wcs_cold crossing, a second pulse that trtol 7 and gear both remove.
+.options trtol=7
 .include trim_pins.inc
 .include ../build/streams/fullscale.inc
 
