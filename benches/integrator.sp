@@ -1,5 +1,9 @@
 integrator leaf at its loads: idle stream, bridge squares, DC servo
 
+* OTA1 and the assistants alone, beside the integrator under test, come from the schematics
+.include cells/ota1.spice
+.include cells/assist.spice
+
 .param tbit=48.828125n tcar=1.6u
 
 * supplies
