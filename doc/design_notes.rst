@@ -213,3 +213,45 @@ Amplitude peaking at 12.5 kHz
    upper audio band. The tone bench now runs 6.25 kHz (100 carrier periods).
    The response above 10 kHz is not part of any row yet; the model's
    frequency sweeps will record it.
+
+Offset rising with the supply in the trim bench
+   The trim bench read every sample 2 to 3 mV higher at 1.32 V than at
+   1.1 V. Each hold measured 1.1 V from the settled start 6 us in, and
+   1.32 V 5 us after a supply step in the same transient. Sliding windows
+   over a 60 us run at tt show that the bridge average still falls by about
+   1.5 mV over the first 10 us after the settled start, and that a loop
+   started straight at 1.1 V from the settled start (whose levels are those
+   of 1.2 V) took about 40 us to recover. The split-rail run at code 32 and
+   0 C (``make split-rail``, schematic) reads +0.25 mV with both rails at
+   1.1 V and +0.46 mV with both at 1.32 V, with the bridge average following
+   the DAC nodes' average difference. Windows from an operating point now
+   start 12 us in, and each hold ramps from 1.2 V to its supply in a
+   transient of its own. Sample 1 then holds within 0.5 mV at every
+   condition.
+
+DAC nodes follow DIN's level against VDDA
+   With the rails split, the DAC nodes' average difference moved by -3.8 mV
+   with VDDA 0.22 V above DIN's high level and by +2.8 mV with VDDA 0.22 V
+   below it, and the bridge followed. The first inverters of the two stream
+   phases then run partly on, and the transmission-gate phase passes that
+   slower level on while the two-inverter phase restores it. DIN must swing
+   from VSSA to VDDA, as it does from the trim engine and from a stream
+   source on the same supply.
+
+Bridge layout
+   The bridge is not drawn yet. Its low-side NMOS switches go in a p+ ring
+   on VSSP and its high-side PMOS in an n-well ring on VDDP, with the
+   Schottky clamps inside the rings. Its rings stay at least 300 um from the
+   integrator's, the length of the feedback taps that the wire loads assume. VSSP and VSSA meet only at the pins, so
+   the dead-time substrate current returns through VSSP and not under the
+   front end.
+
+Second trim window 5 us after the code step
+   The step transient switches TRIM from 16 to 48, a 41 mV step of the
+   bridge average, and starts its second window 5 us later. A window 5 us
+   after the settled start still read about 1.5 mV off, and in the 8-sample
+   run of 2026-12-22 (extracted integrator) the trimmed offsets at 27 C came
+   out 0.4 mV below the offsets that each sample's fit predicted for its
+   code, with a spread of 0.5 mV. The second window is left at 5 us for now,
+   because 7 us more a sample does not fit the CI budget, and it is one of the
+   open points of the trim bench's accuracy in signoff/pending.

@@ -101,18 +101,33 @@ simulation, gave one more case.
        error
 
 The review of the first whole-loop landing read the landed netlists, benches
-and CI record. Its findings D1 to D9 are being taken in order, and the rows
-below are the ones done so far.
+and CI record. Its findings and what became of them:
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 38 8 30 19
+   :widths: 5 33 8 35 19
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - CI took 88 minutes on 8 cores, with trim samples of 36 to 39 minutes
+       and tone runs of 24 to 31 minutes.
+     - high
+     - The tone runs 6.25 kHz (100 carrier periods, 191 us against 231 us).
+       A 12.5 kHz tone would halve it but reads +4.6% at tt, past
+       function_tt. A trim sample forks its four holds into processes of
+       their own once its code is chosen, and each prints the mismatch of
+       two master-bias devices, which must agree with the parent's.
+       reltol 1e-3 is not used anywhere.
+     - doc/ci_time.rst
+   * - D2
+     - The power bench measured 7.69 mW, not 8 mW.
+     - medium
+     - Density 0.804, and the bench prints load_mw.
+     - power bench at every corner
    * - D3
      - bias_startup read 0 us because it was counted from the end of a
        100 us ramp that the master current follows, so a start-up that took
@@ -121,3 +136,63 @@ below are the ones done so far.
      - The startup bench also runs a 1 us ramp and prints settle_us as the
        slower of the two, with each ramp's figure beside it.
      - startup bench at every corner; the planted start-up fault
+   * - D4
+     - No bench had the 1 nH package pins, and the rail decoupling went with
+       them.
+     - high
+     - Power and fullscale run on ``benches/packaged_loop.inc``: 0.1 ohm
+       and 1 nH on every supply, ground, reference and output pin, with
+       on-chip decoupling damped by rppd (VDDA 48.6 pF with 6.4 ohm, VREF
+       24.3 pF with 9.1 ohm, VDDP 583 pF plain and 583 pF with 1.85 ohm).
+       The pins made power 1.9 times and fullscale 1.6 times as long, so dc,
+       idle, tone and trim keep 0.1 ohm pins. The power bench prints each
+       rail's worst excursion from its pin.
+     - power and fullscale at every corner
+   * - D5
+     - An off bridge switch saw about 2.0 V in the dead time at fast_cold,
+       against the process specification's minimum NMOS BVDSS of 2.0 V.
+     - high
+     - Schottky clamps from each output to VDDP and from VSSP to each
+       output, and the quiet VDDP above. The rows switch_voltage and
+       switch_voltage_fullscale hold the peak drain-source and drain-gate
+       voltage of the four switches under 1.8 V.
+     - power and fullscale at every corner
+   * - D6
+     - The offset rose about 10 mV/V with the supply in every sample, so
+       offset_trimmed missed at 1.32 V.
+     - high
+     - The rise was in the bench. Each hold measured 1.1 V from the
+       settled start 6 us in, while the loop still moved by about 1.5 mV,
+       and 1.32 V after a step in the same transient. The split-rail run
+       (``make split-rail``) shows the bridge following the DAC nodes, with
+       +0.25 and +0.46 mV at 1.1 and 1.32 V on both rails. Windows from an
+       operating point now start 12 us in, and each hold ramps from
+       1.2 V in a transient of its own. The split rails did show that the
+       DAC nodes move about 14 mV/V with DIN's high level against VDDA.
+     - trim bench, 8 samples; make split-rail; doc/design_notes.rst
+   * - D7
+     - The bridge injects up to 25 mA into the substrate at each dead time.
+     - medium
+     - The drawn integrator sits in an n-well ring on VDDA inside a p+
+       ring on VSSA. The bridge's own rings and its distance are in
+       doc/design_notes.rst for its layout.
+     - integrator DRC and LVS (signoff/integrator.toml)
+   * - D8
+     - The virtual grounds stepped 15 to 18 mV at each bridge edge because
+       the feedback assistant switched one dead time after the output.
+     - medium
+     - The assistant reads the outputs at the far ends of Rfb. The bridge-
+       edge charge fell from 4.3 to 1.5 fC at tt on the schematic (stream
+       edges 0.16 fC). On the extracted integrator it reads 4.5 fC, from the
+       layout's coupling, and stays pending.
+     - integrator bench, row vg_bridge_charge at every corner
+   * - D9
+     - Sub-mV trim averages moved with the simulator's tolerances.
+     - high
+     - Not closed. One sample read 0.5 to 1.2 mV apart at reltol 1e-4 and
+       1e-5 in every window. Sliding 13-period windows of one 60 us run
+       scatter by about 0.4 mV at both tolerances, while their means agree
+       within 0.15 mV, so a single window's scatter, not the tolerance,
+       sets the spread. Longer windows would cut it at a cost that CI does
+       not have now.
+     - doc/ci_time.rst; pending item trim_window_convergence

@@ -8,8 +8,12 @@ integrator, so the loop corrects supply ripple, dead time and switch resistance,
 and a 6-bit R-2R DAC trims the output offset at the first virtual grounds.
 
 Every analog block is hand-written SPICE on the PDK's sg13_lv devices, rppd
-resistors and cap_cmim capacitors, simulated with estimated wire loads. Nothing
-is drawn yet.
+resistors and cap_cmim capacitors. The first integrator (OTA1, the current
+assistants, the input DAC, Rin, Rfb and C1) is drawn by `layout/integrator.py`
+and every whole-macro bench simulates its extracted netlist; the other blocks
+are simulated from their schematics with estimated wire loads.
+
+![Drawn first integrator](doc/integrator_layout.png)
 
 ```
             VREF 0.9 V                          TRIM[5:0]
@@ -18,7 +22,7 @@ is drawn yet.
       \                     v                                       v
        +-> input assist -> [ OTA1 + C1 ] --R2||Cz--> [ OTA2 + C2 ] --> comparator --> buffers --> H-bridge --> OUTP/OUTM
                             ^   integrator             ^  carrier_integrator  dead time   bridge          |
-   bridge drive -> fb assist+   (VG <- Rfb <-----------|--------------------------------------------------+
+   OUTP/OUTM ----> fb assist+   (VG <- Rfb <-----------|--------------------------------------------------+
                                                 SQW 625 kHz --Rtri
    master_bias: OTA1, OTA2, comparator, assistants      load: 100 uH each side, 80 nF and 36 ohm across
 ```
@@ -63,8 +67,9 @@ final value (0 us), so the 1 us ramp sets the figure. The planted start-up fault
 ## Setting up and running
 
 The project needs the `signoff` command, ngspice 45 and its shared library
-(`libngspice.so.0`) with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-numpy and pytest, and make. `signoff` is the
+(`libngspice.so.0`) with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic
+and Netgen for the drawn integrator, Python 3 with numpy, pytest and gdstk, and
+make. `signoff` is the
 project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -73,11 +78,13 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make tone` | installs the Python packages, writes the streams and runs the main job, the 5 kHz tone through the whole macro at the typical corner, printing `amplitude_error_pct` |
-| `make test` | installs the Python packages, runs the unit tests of the measurement code and then `signoff run signoff/dabtrim.toml` over every corner, sample and planted fault |
+| `make tone` | installs the Python packages, writes the streams, draws the integrator and runs the main job, the 6.25 kHz tone through the whole macro at the typical corner, printing `amplitude_error_pct` |
+| `make test` | installs the Python packages, runs the unit tests of the measurement code, draws the integrator and then runs `signoff run` on every configuration in `signoff/` (`integrator.toml`: DRC, LVS, noise and the layout fault of the drawn integrator; `dabtrim.toml`: every row over every corner, sample and planted fault) |
 
 `make bench BENCH=dc CORNER=slow_hot` runs one bench at one corner while
-designing. CI (`.ci/run`) installs what it uses, runs `make test` and prints
+designing. `make layout` writes `build/gds/integrator.gds`, `make crossings`
+runs the block benches, power and fullscale at the crossing corners into
+`doc/crossings.rst`, and `make split-rail` runs the split-rail offset study. CI (`.ci/run`) installs what it uses, runs `make test` and prints
 `signoff/pending`.
 
 ## Layout of the project
@@ -85,35 +92,38 @@ designing. CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file; `dabtrim.spice` is the top level, the six leaves are listed in `signoff/dabtrim.toml` |
+| layout/ | the gdstk script that draws the first integrator from the kit's PCells, and its picture |
 | benches/ | ngspice decks, one for each row, and the block benches used while designing |
 | dabtrim/ | Python: delta-sigma streams, period averages, edge counts, Fourier amplitude, phase margin, noise referral and the trim search |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design review, design notes and CI time |
+| doc/ | design review, design notes, crossings and CI time |
 
 ## Benches
 
 | Bench | Row | What it runs |
 |---|---|---|
 | dc | gain_error | whole macro at densities 0.25 then 0.75 from a settled start, bridge averages over 13 carrier periods each |
-| trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, four transients on one loaded circuit (see below) |
+| trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, the code chosen and measured in one loaded circuit and held in four processes forked from it (see below) |
 | idle | idle_current | whole macro from a supply ramp with the idle stream 0101..., supply current over 13 periods |
-| power | efficiency | steady 8 mW (density 0.798), load power over supply power including VREF |
-| fullscale | one_pulse_per_period | density 0.95, transition pairs of both comparator outputs in each of 13 periods |
-| tone | function_tt, function | 5 kHz at -6 dBFS from a supply ramp, fundamental of the bridge difference over one signal period |
+| power | efficiency, switch_voltage | steady 8 mW (density 0.804) with 1 nH pins, load power over supply power including VREF, rail excursions and the peak drain-source and drain-gate voltage of the four bridge switches |
+| fullscale | one_pulse_per_period, switch_voltage_fullscale | density 0.95 with 1 nH pins, transition pairs of both comparator outputs in each of 13 periods, switch voltages |
+| tone | function_tt, function | 6.25 kHz at -6 dBFS from a supply ramp, fundamental of the bridge difference over one signal period (100 carrier periods) |
+| dc | dc_overshoot | overshoot of the per-period bridge averages after the density step, against the step |
+| integrator | vg_bridge_charge | integrator leaf with bridge and stream squares: virtual-ground error charge per stream edge and per bridge edge, against the other's state |
 | noise | noise | .noise of the integrator leaf, trim DAC and master bias with a bench DC servo, referred to the load |
 | ota1_loop, ota1_cm, ota2_loop, ota2_cm, bias_loop | stability rows | loop gain by double injection with the real loads and a bench DC servo; the least margin over every unity crossing above 1 Hz |
 | startup | bias_startup | master bias from a 100 us and from a 1 us supply ramp |
 
 Streams come from a seeded second-order delta-sigma modulator
 (`python3 -m dabtrim.fullloop streams build/streams`, which `make streams`
-runs). The whole-macro decks (`benches/full_loop.inc`) feed every supply,
-reference and output pin through 0.1 ohm, digital inputs from 1 ns edges
-through 100 ohm, and drive the specification's load. The 1 nH that the plan
-puts in series with each pin is left out. With it the runs rang at several
-hundred MHz and took three times as long, and the damped decoupling that cured
-the ringing made ngspice stop on a timestep too small at comparator decisions
-(see doc/design_notes.rst). The bridge keeps its 97 pF of rail decoupling.
+runs). Every whole-macro deck drives digital inputs from 1 ns edges through
+100 ohm and the specification's load (`benches/whole_macro.inc`). Power and
+fullscale feed every supply, ground, reference and output pin through 0.1 ohm
+and 1 nH (`benches/packaged_loop.inc`), against on-chip decoupling damped by
+series rppd on VDDA, VDDP and VREF. The pins made those runs 1.6 to 1.9 times
+as long, so dc, idle, tone and trim keep 0.1 ohm pins without the 1 nH
+(`benches/full_loop.inc`).
 
 The dc, idle, power, fullscale and tone benches run their decks through
 `python3 -m dabtrim.run`, a signoff command bench that builds the netlist from
@@ -132,8 +142,11 @@ carrier and bridge at their steady levels for the operating point.
 The trim bench does not use the trim engine yet, since the engine is not built.
 It applies the engine's rule in Python instead: from the offsets measured at
 codes 16 and 48 it predicts each trial code's count over 8192 cycles and keeps
-a bit while that count is at most +4. The four transients of a sample run on
-one loaded circuit, so they share one mismatch draw.
+a bit while that count is at most +4. The chosen code is measured at 27 C and
+1.2 V in the loaded circuit, and the four holds (0 and 70 C, 1.1 and 1.32 V)
+run in processes forked from it. Each process prints the mismatch of two
+master-bias devices, and the bench fails unless all five agree. A window from
+an operating point starts 12 us in, and each hold ramps its supply from 1.2 V.
 
 ## Open items
 
