@@ -1,66 +1,110 @@
 CI time
 =======
 
-CI runs ``make test``: the unit tests, then ``signoff run signoff/dabtrim.toml``
-with one ngspice thread a run on all cores. Almost all of its time goes into
-the whole-macro transients, so their simulation rate sets the budget.
+CI runs ``make test``: the unit tests, the integrator layout from its script,
+and then ``signoff run`` on each configuration in ``signoff/`` with one
+ngspice thread a run on all cores. ``signoff/integrator.toml`` (DRC, LVS, the
+noise of the drawn integrator and its layout fault) takes a few minutes.
+Almost all of the time goes into the whole-macro transients of
+``signoff/dabtrim.toml``, so their simulation rate sets the budget.
 
 Simulation rate
 ---------------
 
-The rate is microseconds of whole-macro simulation per CPU minute, measured at
-tt on this machine with other simulations on the remaining cores.
+The rate is microseconds of whole-macro simulation per CPU minute at tt. It
+fell when the extracted integrator joined every whole-macro bench: the dc
+bench at tt took 299 s against 209 s on the schematic without wire loads,
+with two other simulations beside it, and the 8-sample trim run of
+2026-12-22 at 14:26 (40 processes on 8 cores) gave about 6.8 us a CPU minute
+against 13 us on the schematic in the CI run of 2026-12-22 at 11:28.
+
+Options tried on the dc bench at tt with the extracted integrator, each
+against the bench as it runs (sparse solver, 5 ns step limit: 402 s,
+offset 10.784 mV, gain error 1.250%, overshoot 10.59%):
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Rate
-   * - first cut, gear, 1 nH pins, 8 us from the operating point
-     - 6.4 us/min
-   * - power deck, trapezoidal, pins without 1 nH, 1 ns step limit
-     - 6.2 us/min (31 us in 305 s)
-   * - power deck, 5 ns step limit, ngspice as a program
-     - 11.5 us/min (10 us in 52 s)
-   * - power deck, 5 ns step limit, forked session, in the CI run below
-     - 7 to 8 us/min (31 us in 3.8 to 4.4 minutes)
-   * - tone deck, 5 ns step limit, forked session, in the CI run below
-     - 8 to 10 us/min (231 us in 24 to 31 minutes)
-   * - trim sample (idle stream), 5 ns step limit, in the CI run below
-     - about 5 us/min (186 us in 36 to 39 minutes)
+   * - Setting
+     - Time
+     - Figures
+     - Used
+   * - KLU solver
+     - 357 s
+     - offset 10.607 mV, gain error 1.225%
+     - no, it moved the offset by 0.18 mV
+   * - 10 ns step limit
+     - 397 s
+     - offset 10.350 mV, gain error 1.192%
+     - no, no gain and the offset moved by 0.43 mV
 
-Most of the time goes into evaluating the devices, mostly the PSP model of
-about 330 transistors: 2.3 ms a Newton iteration, 88% of the analysis time. The 1 ns print step of the
-first decks was also their step limit, and raising it to 5 ns halved the step
-count while moving the power averages by 0.02%. A larger truncation-error
-factor (100 against 50) saved about 20% on the power deck and moved the load
-power by 0.08%; it is not used.
+On the schematic, reltol 1e-5 made a trim sample about 3.6 times as long as
+1e-4, and trtol 7 against 50 about 2.2 times. The fullscale bench runs at
+trtol 7 all the same, because at trtol 50 the comparator's blanking latch rang
+at the ff_wcs_cold crossing and gave a second pulse pair.
 
-The plan assumed 20 to 30 us a CPU minute. At 6 to 10 the windows are at their
-minimum of 13 carrier periods and the starts are as short as a settled start
-allows. Runs on 2026-12-21 measured up to 3.7 times the rate on a faster build
-of ngspice, which was not available for the runs recorded here.
+Convergence of the trim windows
+-------------------------------
 
-Stops on a timestep too small
------------------------------
+One mismatch sample (sample 1 of the trim row, seed 1) on the schematic with
+wire loads, in the trim bench as it stands, at reltol 1e-4 and 1e-5:
 
-Whole-macro runs stop on a timestep too small every 10 to 40 us at a 5 ns
-step limit (doc/design_notes.rst gives the cause). Each transient therefore
-runs in 2 us segments in a forked ngspice session (``dabtrim/session.py``),
-and a stop costs the rerun of one segment with a breakpoint after the stop.
-Before, a stopped run was run again from the start with other settings, and
-the long runs rarely finished.
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - untrimmed
+     - step
+     - 27 C, 1.2 V
+     - 0 C, 1.1 V
+     - 0 C, 1.32 V
+     - 70 C, 1.1 V
+     - 70 C, 1.32 V
+   * - 1e-4
+     - +0.438 mV
+     - 1.272 mV
+     - +0.330 mV
+     - +0.498 mV
+     - +0.045 mV
+     - +0.193 mV
+     - +0.160 mV
+   * - 1e-5
+     - -0.093 mV
+     - 1.283 mV
+     - -0.283 mV
+     - -0.711 mV
+     - -0.774 mV
+     - -0.710 mV
+     - -0.107 mV
+
+The two disagree by 0.27 to 1.21 mV, more than the 0.2 mV that the offset
+rows can stand. The windows are not the only cause. Sliding 13-period
+windows over one 60 us run at tt without mismatch, from the settled start,
+scatter by about 0.4 mV at 1e-4 and at 1e-5 alike after the first 10 us, and
+their means over 11 to 40 us agree within 0.15 mV (-0.6 and -0.45 mV). A
+single window therefore carries about 0.4 mV of its own, whatever the
+tolerance, and tightening reltol alone would triple the trim bench's time
+without removing it. The same runs set the settling: windows starting 5 to
+6 us after the settled start read up to 1.5 mV high, and from 11 us on they
+stay within the scatter, so a window from an operating point now starts
+12 us in. This item stays open in signoff/pending.
+
+Tone frequency
+--------------
+
+A tone whose period is a whole number of carrier periods shortens the four
+tone runs. 12.5 kHz (50 periods, 111 us a run against 231 us) read an
+amplitude error of +4.6% at tt, past function_tt (3%), so the tone runs
+6.25 kHz (100 periods, 191 us), which read 0.77% at tt on the schematic.
 
 Runs
 ----
 
-Wall time of each run in the clean-clone CI run of 2026-12-22 at 11:28
-(``.ci/run`` with an empty HOME, all eight cores busy, commit "Startup bench
-judges the slower of a 100 us and a 1 us supply ramp"), taken from the times
-of each run's first and last files. Every row that the earlier run below
-measured with the same bench gave the same figure here to the digits of
-the README's results table, so the higher rate comes from the host and not from the benches or
-their settings.
+Wall time of each run in the clean-clone CI run of 2026-12-22 at 15:31
+(``.ci/run`` with an empty HOME, commit "Design review D1 to D9, design notes
+and README for the drawn integrator"), taken from the times of each run's
+first and last files. All eight cores were busy throughout, and two more
+simulations of other work ran beside it for most of the run.
 
 .. list-table::
    :header-rows: 1
@@ -71,86 +115,49 @@ their settings.
      - slow_hot
      - fast_cold
    * - dc (62 us)
-     - 3.2 min
-     - 3.8 min
+     - 8.5 min
+     - 9.5 min
+     - 8.3 min
+     - 9.2 min
+   * - power (31 us, 1 nH pins)
+     - 20.4 min
+     - 21.7 min
+     - 18.8 min
+     - 11.0 min
+   * - idle (46 us)
+     - 19.0 min
+     -
+     -
+     -
+   * - fullscale (26 us, 1 nH pins, trtol 7)
+     - 7.6 min
+     - 7.1 min
+     - 7.6 min
+     - 7.6 min
+   * - tone (191 us)
+     - 21.9 min
+     - 24.0 min
+     - 21.5 min
+     - 23.9 min
+   * - integrator (9.2 us)
+     - 3.5 min
+     - 2.9 min
      - 3.3 min
-     - 3.6 min
-   * - power (31 us)
-     - 1.4 min
-     - 1.5 min
-     - 1.4 min
-     - 1.7 min
-   * - idle (46 us)
-     - 3.1 min
-     -
-     -
-     -
-   * - fullscale (26 us)
-     - 0.8 min
-     - 1.3 min
-     - 0.9 min
-     - 1.0 min
-   * - tone (231 us)
-     - 13.2 min
-     - 14.8 min
-     - 13.2 min
-     - 14.5 min
+     - 3.2 min
 
-The eight trim samples took 13.7 to 14.6 minutes each, so the longest run of
-the CI run is a tone run at slow_cold (14.8 minutes), within the 25 minutes
-that a single run may take. The rates in this run were about 23 us/min for
-the power deck at tt, 16 to 18 us/min for the tone runs and 13 us/min for a
-trim sample.
-
-The earlier clean-clone CI run of the same day, on a slower host, took these
-times:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - dc (62 us)
-     - 7.8 min, 1 stop
-     - 9.8 min, 7
-     - 8.3 min, 1
-     - 9.4 min, 4
-   * - power (31 us)
-     - 3.8 min, 0
-     - 4.2 min, 0
-     - 3.9 min, 0
-     - 4.4 min, 2
-   * - idle (46 us)
-     - 8.5 min, 0
-     -
-     -
-     -
-   * - fullscale (26 us)
-     - 2.1 min, 0
-     - 3.6 min, 7
-     - 2.7 min, 0
-     - 2.7 min, 1
-   * - tone (231 us)
-     - 24.1 min, 6
-     - 30.5 min, 16
-     - 26.4 min, 4
-     - 27.0 min, 12
-
-The eight trim samples took 36.1 to 39.1 minutes each there, with 3 to 8
-stops. Every block bench (noise, stability, start-up) and the planted fault
-take seconds.
+The eight trim samples (224 us each: a 59 us step transient, then 33 us at
+27 C in the parent and four 33 us holds in forked processes) took 30 minutes
+(samples 1 to 4, started first) and 40 to 41 minutes (samples 5 to 8), past
+the 25 minutes that a single run may take. The block benches, the planted
+fault and ``signoff/integrator.toml`` take seconds to a few minutes.
 
 Wall time
 ---------
 
-The clean-clone CI run of 2026-12-22 at 11:28 took 1911 s (32 minutes) on
-eight cores, within the 45 minutes that CI may take and just past the
-30-minute aim. The eight trim samples run first, side by side, and the four
-tone runs follow once cores are free, so trim and tone set the wall time.
-The earlier run on the slower host took 5291 s (88 minutes), which is why the
-rate is still the first thing to raise: the budget must also hold on a host
-like that one, and the extracted integrator and the model are still to join
-CI.
+The clean-clone CI run of 2026-12-22 at 15:31 took 4815 s (80 minutes) on
+eight cores. That is inside the 120 minutes at which CI stops, but past the
+45 minutes that CI may take and far past the 30-minute aim. The previous run,
+at 11:28 on the schematics with the 5 kHz tone, took 32 minutes. The extracted
+integrator halved the rate of every whole-macro run, the pins nearly doubled
+power and fullscale, and the trim sample grew from 186 to 224 us with its
+longer settling. The budget stays open in signoff/pending (ci_budget).

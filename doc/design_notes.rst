@@ -255,3 +255,21 @@ Second trim window 5 us after the code step
    code, with a spread of 0.5 mV. The second window is left at 5 us for now,
    because 7 us more a sample does not fit the CI budget, and it is one of the
    open points of the trim bench's accuracy in signoff/pending.
+
+Virtual-ground error charge on the drawn integrator
+   On the extracted integrator the bridge-edge charge reads 4.48 fC at tt
+   (1.48 fC on the schematic) and the stream-edge charge 2.07 fC, so
+   vg_bridge_charge misses. Deleting capacitors from copies of the extracted
+   netlist and rerunning the integrator bench by hand at tt showed two
+   causes. Couplings between the assistants' switched source nodes and the
+   gates and replica nodes of the PMOS source array (20 to 75 fF each, and 40
+   to 220 fF between the halves of each pair) added several fC; a layout
+   with a grounded shield beside every track and trunk cut them to about
+   1 fF and the charge to 3.50 fC at tt (3.0 to 4.3 fC over the corners),
+   but it is not in this landing yet. The rest comes from Rin and Rfb, which
+   are drawn as eight straight bars: the extraction lumps each bar's
+   capacitance at its ends, so the chain acts as a distributed RC with a real
+   delay, while the schematic's single bent rppd shows none. Replacing the
+   chains by single rppd devices in the extracted netlist gave 0.94 fC. The
+   schematic must draw Rin and Rfb as the same eight bars, and the
+   assistants be retimed against that delay.

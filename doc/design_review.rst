@@ -121,8 +121,10 @@ and CI record. Its findings and what became of them:
        function_tt. A trim sample forks its four holds into processes of
        their own once its code is chosen, and each prints the mismatch of
        two master-bias devices, which must agree with the parent's.
-       reltol 1e-3 is not used anywhere.
-     - doc/ci_time.rst
+       reltol 1e-3 is not used anywhere. Not closed: with the extracted
+       integrator in every whole-macro bench, CI took 80 minutes, with trim
+       samples of up to 41 minutes.
+     - doc/ci_time.rst; pending item ci_budget
    * - D2
      - The power bench measured 7.69 mW, not 8 mW.
      - medium
@@ -183,8 +185,9 @@ and CI record. Its findings and what became of them:
      - medium
      - The assistant reads the outputs at the far ends of Rfb. The bridge-
        edge charge fell from 4.3 to 1.5 fC at tt on the schematic (stream
-       edges 0.16 fC). On the extracted integrator it reads 4.5 fC, from the
-       layout's coupling, and stays pending.
+       edges 0.16 fC). On the extracted integrator it reads 1.2 to 7.9 fC
+       over the corners, from couplings inside the assistants and the
+       distributed RC of the drawn resistor bars, and stays pending.
      - integrator bench, row vg_bridge_charge at every corner
    * - D9
      - Sub-mV trim averages moved with the simulator's tolerances.

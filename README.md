@@ -29,40 +29,49 @@ are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-Figures come from transistor schematics (nothing is drawn or extracted yet),
-from the clean-clone CI run of 2026-12-22 at 11:28 (`.ci/run`, 32 minutes on
-eight cores, see doc/ci_time.rst). The rows that the earlier clean-clone run
-of the same day (88 minutes, on a slower host) measured with the same benches
-gave the same figures to the digits of the table below. Stability figures are the least
-margin over the loops of the bench.
+Figures come from the clean-clone CI run of 2026-12-22 at 15:31 (`.ci/run`,
+commit "Design review D1 to D9, design notes and README for the drawn
+integrator", 80 minutes on eight cores, see doc/ci_time.rst). Every
+whole-macro figure simulates the extracted first integrator with the other
+blocks from their schematics; noise and the stability rows run on the
+schematics of their blocks, and noise_drawn on the extracted integrator
+alone. Stability figures are the least margin over the loops of a bench,
+given as the range over the four corners.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| gain_error (%) | at most 3 | 1.21 | 1.48 | 1.57 | 0.30 | met |
-| offset_trimmed (mV, 8 samples at tt) | at most 2 | 3.44 worst | | | | missed, pending |
-| offset_untrimmed (mV) | reported | 0.005 to 2.93 | | | | |
-| idle_current (uA) | at most 500 | 293 | | | | met |
-| efficiency (%) | at least 75 | 89.1 | 89.2 | 88.6 | 89.5 | met |
-| efficiency_stretch (%) | 85 (stretch) | 89.1 | 89.2 | 88.6 | 89.5 | met (stretch) |
-| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | met |
-| function_tt, 5 kHz tone error (%) | at most 3 | 0.23 | | | | met |
-| function, 5 kHz tone error (%) | at most 5 | 0.23 | 0.50 | 0.38 | 0.13 | met |
-| noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | met |
-| ota1_stability (deg) | at least 45 | 84.8 | 86.6 | 82.4 | 86.7 | met |
-| ota1_cm_stability (deg) | at least 45 | 71.2 | 74.1 | 76.6 | 65.0 | met |
-| ota2_stability (deg) | at least 45 | 92.2 | 92.0 | 92.5 | 91.9 | met |
-| ota2_cm_stability (deg) | at least 45 | 75.7 | 81.9 | 82.7 | 67.5 | met |
-| bias_stability (deg) | at least 45 | 68.4 | 70.1 | 74.9 | 61.1 | met |
-| bias_startup (us, slower of the two ramps) | at most 20 | 3.2 | 5.6 | 4.9 | 2.1 | met |
-| thd, thd_stretch, model_agreement | | | | | | pending: the model is not built |
-| engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | pending: the trim engine is not built |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source | Status |
+|---|---|---|---|---|---|---|---|
+| gain_error (%) | at most 3 | 1.25 | 1.85 | 1.85 | 0.36 | extracted integrator | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.94 worst | | | | extracted integrator | met |
+| offset_untrimmed (mV) | reported | 0.57 to 3.02 | | | | extracted integrator | |
+| idle_current (uA) | at most 500 | 301 | | | | extracted integrator | met |
+| efficiency (%) at 8 mW (load_mw) | at least 75 | 89.5 (8.04) | 89.6 (7.99) | 88.7 (7.96) | 89.5 (8.10) | extracted integrator, 1 nH pins | met |
+| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | extracted integrator, 1 nH pins | met |
+| switch_voltage, power / fullscale (V) | at most 1.8 | 1.56 / 1.55 | 1.48 / 1.48 | 1.43 / 1.42 | 1.69 / 1.69 | extracted integrator, 1 nH pins | met |
+| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.88 | | | | extracted integrator | met |
+| function, 6.25 kHz tone error (%) | at most 5 | 0.88 | 1.29 | 1.33 | 0.70 | extracted integrator | met |
+| dc_overshoot (%) | at most 25 | 10.6 | 11.0 | 12.9 | 15.4 | extracted integrator | met |
+| vg_bridge_charge (fC) | at most 3 | 4.48 | 1.65 | 1.22 | 7.92 | extracted integrator | missed, pending |
+| noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | schematic | met |
+| noise_drawn (uVrms, integrator alone) | at most 60 | 26.1 | 25.8 | 29.8 | 23.4 | extracted integrator | met |
+| ota1_stability (deg) | at least 45 | 86.1 to 90.7 | | | | schematic | met |
+| ota1_cm_stability (deg) | at least 45 | 64.2 to 76.3 | | | | schematic | met |
+| ota2_stability (deg) | at least 45 | 91.9 to 92.5 | | | | schematic | met |
+| ota2_cm_stability (deg) | at least 45 | 67.5 to 82.7 | | | | schematic | met |
+| bias_stability (deg) | at least 45 | 61.1 to 74.9 | | | | schematic | met |
+| bias_startup (us, slower of the two ramps) | at most 20 | 2.1 to 5.6 | | | | schematic | met |
+| thd, thd_stretch, model_agreement | | | | | | | pending: the model is not built |
+| engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | | pending: the trim engine is not built |
 
-The trimmed offset misses because the offset rises about 10 mV/V with the
-supply: at 1.32 V every sample sits at +2.2 to +3.4 mV, while all are within
-1.9 mV at 1.1 V and 1.2 V, against the plan's 0.6 mV of drift. bias_startup takes
-the slower of a 100 us and a 1 us supply ramp, each counted from the end of
-its ramp. After the 100 us ramp the master current is already within 2% of its
-final value (0 us), so the 1 us ramp sets the figure. The planted start-up fault was caught in the same run.
+noise_drawn is from `signoff run signoff/integrator.toml` of the same run,
+which also holds the drawn integrator to zero DRC errors and an LVS match and
+catches the planted layout fault. The trimmed offsets sit within 1 mV of each
+other over supply and temperature in every sample; the worst, sample 6 at
+0 C and 1.32 V, has 0.06 mV of margin, and a single 13-period window carries
+about 0.4 mV of scatter of its own (doc/ci_time.rst). vg_bridge_charge is the
+virtual-ground error charge per bridge edge of the first integrator. It
+reads 1.48 fC at tt on the schematic and misses on the drawn integrator; the
+cause is in doc/design_notes.rst. The crossing corners are in
+doc/crossings.rst.
 
 ## Setting up and running
 
@@ -151,5 +160,8 @@ an operating point starts 12 us in, and each hold ramps its supply from 1.2 V.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet: the real-number model, the trim engine, the integrator's layout,
-the tester procedure, the datasheet and three planted faults.
+not built yet: vg_bridge_charge on the drawn integrator, the real-number
+model, the trim engine, the tester procedure, the datasheet and two planted
+faults. It also holds the trim bench's window accuracy, the CI time (80
+minutes against the 45 that CI may take, with trim samples of up to 41
+minutes against 25 for a single run) and the fullscale rerun at one crossing.
