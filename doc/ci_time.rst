@@ -38,8 +38,9 @@ offset 10.784 mV, gain error 1.250%, overshoot 10.59%):
      - offset 10.350 mV, gain error 1.192%
      - no, no gain and the offset moved by 0.43 mV
 
-On the schematic, reltol 1e-5 made a trim sample about 3.6 times as long as
-1e-4, and trtol 7 against 50 about 2.2 times. The fullscale bench runs at
+On the schematic, reltol 1e-5 made runs about three times as long as 1e-4
+(a 60 us run 3.6 times; sample 1 of the trim bench 1250 s against 440 s of
+wall time, partly under other load), and trtol 7 against 50 about 2.2 times. The fullscale bench runs at
 trtol 7 all the same, because at trtol 50 the comparator's blanking latch rang
 at the ff_wcs_cold crossing and gave a second pulse pair.
 

@@ -202,12 +202,14 @@ Feedback assistant one dead time late
    and the bridge-edge charge reads 1.5 fC at tt and 0.7 to 2.3 fC over the
    corners (``signoff sim signoff/dabtrim.toml integrator``, schematic). The
    row vg_bridge_charge holds it under 3 fC. The rest of the charge is not
-   timing: 0.4 ns of lag accounts for about 0.3 fC.
+   timing: at the 0.8 fC per ns that the old lag gave, 0.4 ns would
+   account for about 0.3 fC.
 
 Amplitude peaking at 12.5 kHz
    To shorten the tone runs we tried a 12.5 kHz tone, whose period holds 50
    carrier periods. At tt it read an amplitude error of +4.6% (0.4706 V
-   against 0.45 V), against 0.23% at 5 kHz, which misses function_tt (3%).
+   against 0.45 V), which misses function_tt (3%); the 5 kHz tone had read
+   0.23% with the earlier assistant, and 6.25 kHz reads 0.77% (schematic).
    The per-period bridge averages follow the tone with a steady gain above one
    and a lag, not a start-up tail, so the loop's signal transfer peaks in the
    upper audio band. The tone bench now runs 6.25 kHz (100 carrier periods).
@@ -226,15 +228,17 @@ Offset rising with the supply in the trim bench
    1.1 V and +0.46 mV with both at 1.32 V, with the bridge average following
    the DAC nodes' average difference. Windows from an operating point now
    start 12 us in, and each hold ramps from 1.2 V to its supply in a
-   transient of its own. Sample 1 then holds within 0.5 mV at every
-   condition.
+   transient of its own. Sample 1 then held within 0.5 mV at every
+   condition on the schematic, and the eight samples within 1.94 mV on the
+   extracted integrator in the CI run of 2026-12-22 at 15:31.
 
 DAC nodes follow DIN's level against VDDA
    With the rails split, the DAC nodes' average difference moved by -3.8 mV
    with VDDA 0.22 V above DIN's high level and by +2.8 mV with VDDA 0.22 V
-   below it, and the bridge followed. The first inverters of the two stream
-   phases then run partly on, and the transmission-gate phase passes that
-   slower level on while the two-inverter phase restores it. DIN must swing
+   below it, and the bridge followed. We have not traced it inside the DAC.
+   The likely path is the first inverters of the two stream phases running
+   partly on, with the transmission-gate phase passing that slower edge on
+   while the two-inverter phase restores it. DIN must swing
    from VSSA to VDDA, as it does from the trim engine and from a stream
    source on the same supply.
 

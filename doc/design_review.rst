@@ -170,7 +170,7 @@ and CI record. Its findings and what became of them:
        +0.25 and +0.46 mV at 1.1 and 1.32 V on both rails. Windows from an
        operating point now start 12 us in, and each hold ramps from
        1.2 V in a transient of its own. The split rails did show that the
-       DAC nodes move about 14 mV/V with DIN's high level against VDDA.
+       DAC nodes move about 15 mV/V with DIN's high level against VDDA.
      - trim bench, 8 samples; make split-rail; doc/design_notes.rst
    * - D7
      - The bridge injects up to 25 mA into the substrate at each dead time.
