@@ -17,7 +17,8 @@ from pathlib import Path
 from .waveform import MeasureError, command
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = "signoff/dabtrim.limits.toml"
+# the locked rows, then the project's own
+LIMITS = ["signoff/dabtrim.limits.toml", "signoff/dabtrim.toml"]
 LOGS = ("run.log", "post.log", "command.log")
 WHOLE_MACRO = ("power", "fullscale")
 
@@ -282,7 +283,12 @@ def document(results, limits):
             "none of the listed leaf cells but includes their schematic files itself (a block opened at its loop "
             "break, for example), so those figures come from the same schematics.")
     else:
-        out += paragraph(f"The netlists are of these kinds: {', '.join(kinds)}.")
+        drawn = [kind for kind in kinds if kind != "schematic"]
+        out += paragraph(
+            f"The netlists without \".schematic\" in their names ({', '.join(drawn)}) are signoff's extractions of the "
+            "drawn cells, and every bench that places such a cell simulates its extraction. The other blocks are "
+            "transistor schematics with estimated wire loads. signoff's verdicts below read \"on the schematic\" "
+            "for these runs although the integrator was extracted.")
 
     expected = {bench: list(dict.fromkeys([*results["echoed"].get(bench, []),
                                            *(name for corner in corners for name in corner["benches"][bench]["printed"])]))
@@ -361,7 +367,7 @@ def document(results, limits):
 
 def doc(results_path, doc_path):
     results = json.loads(Path(results_path).read_text())
-    limits = tomllib.loads((ROOT / LIMITS).read_text())
+    limits = {"spec": [row for path in LIMITS for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])]}
     text, failed, missed = document(results, limits)
     Path(doc_path).write_text(text)
     if failed or missed:
