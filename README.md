@@ -164,4 +164,5 @@ not built yet: vg_bridge_charge on the drawn integrator, the real-number
 model, the trim engine, the tester procedure, the datasheet and two planted
 faults. It also holds the trim bench's window accuracy, the CI time (80
 minutes against the 45 that CI may take, with trim samples of up to 41
-minutes against 25 for a single run) and the fullscale rerun at one crossing.
+minutes against 25 for a single run) and the noise bench's operating point at
+the ss_bcs_cold crossing.
