@@ -93,7 +93,8 @@ On a fresh machine these two commands do all the set-up:
 `make bench BENCH=dc CORNER=slow_hot` runs one bench at one corner while
 designing. `make layout` writes `build/gds/integrator.gds`, `make crossings`
 runs the block benches, power and fullscale at the crossing corners into
-`doc/crossings.rst`, and `make split-rail` runs the split-rail offset study. CI (`.ci/run`) installs what it uses, runs `make test` and prints
+`doc/crossings.rst`, and `make split-rail` runs the split-rail offset study.
+CI (`.ci/run`) installs what it uses, runs `make test` and prints
 `signoff/pending`.
 
 ## Layout of the project
