@@ -23,7 +23,8 @@ vdin dins 0 pulse({vdd} 0 {tbit-0.5n} 1n 1n {tbit-1n} {2*tbit})
 rdin dins din 100
 
 * bridge stand-in
-* Squares through 2 ohm with 1 ns edges. The pwl term holds OUTP/OUTM at VDD/2 +- VREF/2 for the operating point, which balances
+* Squares through 2 ohm with 1 ns edges. The pwl term holds OUTP/OUTM at VDD/2 +- VREF/2
+* for the operating point, which balances
 * DIN held high, so the servo starts near the switching average. The first bridge
 * edge comes a quarter period in, so the ripple is centred on the operating point.
 vop1 op1 0 pulse({vdd} 0 {tcar/4-0.5n} 1n 1n {tcar/2-1n} {tcar})

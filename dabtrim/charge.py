@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import CLOCK_HZ
-from .measure import integral
+from .measure import edges, integral
 from .waveform import MeasureError, command, print_figure, read_table
 
 STREAM_PERIOD = 2 / CLOCK_HZ
@@ -25,28 +25,17 @@ AFTER = 3
 QUIET = 3
 
 
-def crossings(time, values, level):
-    """Rising and falling crossing times of a level, linearly interpolated."""
-    above = values > level
-    rising, falling = [], []
-    for index in np.flatnonzero(above[1:] != above[:-1]):
-        share = (level - values[index]) / (values[index + 1] - values[index])
-        moment = time[index] + share * (time[index + 1] - time[index])
-        (rising if above[index + 1] else falling).append(moment)
-    return np.array(rising), np.array(falling)
-
-
 def level_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
 def stream_charges(time, error, din, outp, bridge_edges, high):
     """Charge in the half stream period after each DIN edge, by edge and bridge state."""
-    rising, falling = crossings(time, din, high / 2)
+    rising, falling = edges(time, din, high / 2)
     half = STREAM_PERIOD / 2
     found = {}
-    for edge_name, edges in (("rise", rising), ("fall", falling)):
-        for edge in edges:
+    for edge_name, times in (("rise", rising), ("fall", falling)):
+        for edge in times:
             start, stop = edge - STREAM_PERIOD, edge + STREAM_PERIOD
             if start < SETTLE or stop > time[-1] or np.any(np.abs(bridge_edges - edge) < 2 * STREAM_PERIOD):
                 continue
@@ -59,10 +48,10 @@ def stream_charges(time, error, din, outp, bridge_edges, high):
 
 def bridge_charges(time, error, din, outp, high):
     """Charge of each bridge edge against the steady levels of the states before and after."""
-    rising, falling = crossings(time, outp, high / 2)
+    rising, falling = edges(time, outp, high / 2)
     found = {}
-    for edge_name, edges in (("rise", rising), ("fall", falling)):
-        for edge in edges:
+    for edge_name, times in (("rise", rising), ("fall", falling)):
+        for edge in times:
             before = (edge - (QUIET + 2) * STREAM_PERIOD, edge - 2 * STREAM_PERIOD)
             window = (edge - STREAM_PERIOD, edge + AFTER * STREAM_PERIOD)
             after = (edge + (AFTER + 1) * STREAM_PERIOD, edge + (AFTER + 1 + QUIET) * STREAM_PERIOD)
@@ -87,9 +76,9 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         raise MeasureError(f"{folder / 'conductance.txt'}: {error}") from None
     time, error = table["scale"], table["vgdiff"] * conductance
-    edges = np.concatenate(crossings(time, table["outp"], high / 2))
+    bridge_times = np.concatenate(edges(time, table["outp"], high / 2))
 
-    stream = stream_charges(time, error, table["din"], table["outp"], edges, high)
+    stream = stream_charges(time, error, table["din"], table["outp"], bridge_times, high)
     bridge = bridge_charges(time, error, table["din"], table["outp"], high)
     if len(stream) != 4 or len(bridge) != 4:
         raise MeasureError("the run holds too few stream or bridge edges for the charges")

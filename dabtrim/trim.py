@@ -36,7 +36,7 @@ SECOND = SWITCH + 5 * US
 STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
 # A held supply ramps from the trim supply, because the loop started straight at 1.1 V
-# from the settled start took 40 us to recover.
+# from the settled start took 40 us to recover (tt, 0 C).
 RAMP = (0.2 * US, 1.2 * US)
 FINGERPRINT = ["@n.xdut.xbias.xcore.xm1.nsg13_lv_pmos[delvto]", "@n.xdut.xbias.xcore.xm2.nsg13_lv_pmos[delvto]"]
 
