@@ -21,6 +21,10 @@ bom oms 0 v={vdd/2-vref/2}-v(servo)/2
 vacm oms oma dc 0 ac 0.5 180
 rom oma outm 2
 
+* The extracted netlist needs a start near the virtual-ground level at the ss_bcs_cold
+* crossing, where the operating point otherwise ends with OTA1's outputs at a rail.
+.nodeset v(vgp)={(0.45+vdd/2)/2} v(vgm)={(0.45+vdd/2)/2} v(intp)={vdd/2} v(intm)={vdd/2}
+
 xint vdda 0 vref din outp outm vgp vgm intp intm ibint ibfb integrator
 
 * trim code 32

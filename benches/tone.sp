@@ -9,7 +9,7 @@ vsupply supply 0 PWL(0 0 10u {vdd})
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm)
-tran 5n 191u
+tran 5n 181u
 let bridge = v(outp) - v(outm)
 wrdata tone.dat bridge
 .endc

@@ -27,8 +27,9 @@ DC = {"segments": [(0, 0.25), (31 * US, 0.75)], "stop": 62 * US, "windows": [(10
 POWER = {"segments": [(0, 0.804)], "stop": 31 * US, "window": (10 * US, 13)}
 IDLE = {"window": (25 * US, 13)}
 FULLSCALE = {"segments": [(0, 0.95)], "stop": 26 * US, "window": (5 * US, 13)}
-# The tone period holds 100 carrier periods, and the window one tone period.
-TONE = {"frequency": 6.25e3, "amplitude": 0.5, "stop": 191 * US, "window": 30 * US}
+# The tone period holds 100 carrier periods, and the window one tone period. Windows from
+# 15 to 30 us read within 0.1 % of each other at every corner, so it starts 20 us in.
+TONE = {"frequency": 6.25e3, "amplitude": 0.5, "stop": 181 * US, "window": 20 * US}
 
 STREAMS = {"dc": DC, "power": POWER, "fullscale": FULLSCALE}
 

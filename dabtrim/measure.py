@@ -41,6 +41,21 @@ def period_average(time, values, start, periods, period=CARRIER_PERIOD, multiple
     return float(np.real(integral(time, values, start, stop))) / (stop - start)
 
 
+def balanced_average(time, values, state, start, periods, time_constant, period=CARRIER_PERIOD, multiple=BEAT_PERIODS):
+    """Average over whole carrier periods, less the charge that the window left on C1.
+
+    The charge balance at the virtual grounds holds over any window of length T:
+    mean(bridge) = Rfb * (mean input current) + Rfb * C1 * (s(stop) - s(start)) / T,
+    where s is the differential voltage across C1 and Rfb * C1 the time constant.
+    Without the second term a short window reads what a long one does.
+    """
+    average = period_average(time, values, start, periods, period, multiple)
+    time, state = _check(time, state)
+    stop = start + periods * period
+    stored = np.interp(stop, time, state) - np.interp(start, time, state)
+    return average - time_constant * stored / (stop - start)
+
+
 def edges(time, values, threshold):
     """Times of rising and falling crossings of a threshold, linearly interpolated."""
     time, values = _check(time, values)

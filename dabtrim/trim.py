@@ -15,7 +15,7 @@ import os
 import re
 from pathlib import Path
 
-from .measure import period_average
+from .measure import balanced_average
 from .session import Session, supervised
 from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
 from .waveform import MeasureError, command, print_figure, read_table
@@ -26,13 +26,20 @@ ROOT = Path(__file__).resolve().parents[1]
 TRIM_SUPPLY, TRIM_TEMP = 1.2, 27.0
 HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 
-# From the settled start the bridge average still falls by about 1.5 mV over the first
-# 10 us at tt, so a window from an operating point starts 12 us in (doc/ci_time.rst).
-SETTLE = 12 * US
+# Windows take off the charge that they leave on C1 (dabtrim.measure.balanced_average),
+# which leaves a window from the settled start within 0.1 mV of later ones from 5 us on
+# (doc/ci_time.rst).
+SETTLE = 5 * US
 PERIODS = 13
 WINDOW = PERIODS * 1.6 * US
 SWITCH = SETTLE + WINDOW + 0.2 * US
-SECOND = SWITCH + 5 * US
+SECOND = SWITCH + 4 * US
+# At the other benches' 5 ns step the windows read 0.4 mV above a run at reltol 1e-6, and a
+# 1 ns step brings them within 0.07 mV for 1.4 times the run time (doc/ci_time.rst).
+STEP = "1n"
+# Rfb (200 kohm) times C1 (20.0 pF), typical at 27 C; 0.7 % apart at 0 C and 70 C
+FEEDBACK_RC = 4.0 * US
+STATE = ["v(xdut.intp)", "v(xdut.intm)", "v(xdut.vgp)", "v(xdut.vgm)"]
 STOP = SECOND + WINDOW + 0.2 * US
 SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
 # A held supply ramps from the trim supply, because the loop started straight at 1.1 V
@@ -78,17 +85,20 @@ def alter_code(code, later=None):
 
 
 def transient(simulator, name, temperature, supply, windows=2):
-    """Bridge averages over the 13-period windows of one transient (the second after the switch time).
+    """Bridge averages over the 13-period windows of one transient (the second after the switch time),
+    less the charge that each window leaves on C1.
 
     supply is a PWL list for the supply source.
     """
     stop = STOP if windows == 2 else SINGLE_STOP
-    setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply} ]", "save v(outp) v(outm)"]
-    finish = ["let bridge = v(outp) - v(outm)", f"wrdata {name}.dat bridge"]
-    for line in setup + [f"tran 5n {stop:.6e}"] + finish:
+    setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply} ]", f"save v(outp) v(outm) {' '.join(STATE)}"]
+    finish = ["let bridge = v(outp) - v(outm)", "let stored = (v(xdut.intm) - v(xdut.vgp)) - (v(xdut.intp) - v(xdut.vgm))",
+              f"wrdata {name}.dat bridge stored"]
+    for line in setup + [f"tran {STEP} {stop:.6e}"] + finish:
         simulator.command(line)
-    table = read_table(simulator.folder / f"{name}.dat", ["bridge"])
-    return [period_average(table["scale"], table["bridge"], start, PERIODS) for start in (SETTLE, SECOND)[:windows]]
+    table = read_table(simulator.folder / f"{name}.dat", ["bridge", "stored"])
+    return [balanced_average(table["scale"], table["bridge"], table["stored"], start, PERIODS, FEEDBACK_RC)
+            for start in (SETTLE, SECOND)[:windows]]
 
 
 def fingerprint(simulator):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dabtrim import CARRIER_PERIOD
-from dabtrim.measure import fundamental, integral, pairs_per_period, period_average
+from dabtrim.measure import balanced_average, fundamental, integral, pairs_per_period, period_average
 from dabtrim.waveform import MeasureError
 
 PERIOD = CARRIER_PERIOD
@@ -107,3 +107,20 @@ def test_fundamental_window_outside_fails():
     time = np.linspace(0, 1e-4, 100)
     with pytest.raises(MeasureError):
         fundamental(time, np.sin(time), 5e3, 0)
+
+
+def test_balanced_average_takes_off_stored_charge():
+    # Bridge 1 mV with a slow wander that a state of the integrator carries.
+    time = np.linspace(0, 40 * PERIOD, 40001)
+    state = 0.02 * np.sin(2 * np.pi * time / (37 * PERIOD))
+    time_constant = 4e-6
+    bridge = 1e-3 + time_constant * np.gradient(state, time)
+    raw = period_average(time, bridge, 5 * PERIOD, 13)
+    assert abs(raw - 1e-3) > 1e-4
+    assert balanced_average(time, bridge, state, 5 * PERIOD, 13, time_constant) == pytest.approx(1e-3, abs=2e-6)
+
+
+def test_balanced_average_needs_matching_state():
+    time, wave = pwm(0.5, 30)
+    with pytest.raises(MeasureError):
+        balanced_average(time, wave, wave[:-1], 0, 13, 4e-6)
