@@ -53,7 +53,7 @@ def balanced_average(time, values, state, start, periods, time_constant, period=
     time, state = _check(time, state)
     stop = start + periods * period
     stored = np.interp(stop, time, state) - np.interp(start, time, state)
-    return average - time_constant * stored / (stop - start)
+    return float(average - time_constant * stored / (stop - start))
 
 
 def edges(time, values, threshold):

@@ -3,12 +3,12 @@
     python3 -m dabtrim.trim
 
 Runs from signoff as a command bench. The circuit is loaded into ngspice once
-(dabtrim.session): the first transient steps TRIM from 16 to 48 for the offset
-and the DAC step, and the search picks the code by the trim engine's rule. The
-chosen code is then measured at 27 C and 1.2 V in this process, and at 0 C and
-70 C, 1.1 V and 1.32 V in four processes forked from it, which therefore hold
-the same mismatch draw. Each process prints the mismatch of two master-bias
-devices, and the bench fails unless all five agree.
+(dabtrim.session), and every window runs in a process forked from it, so all
+of them hold the same mismatch draw. Codes 16 and 48 give the offset and the
+DAC step, and the search picks the code by the trim engine's rule. The chosen
+code is then measured at 27 C and 1.2 V, and at 0 C and 70 C, 1.1 V and
+1.32 V. Each process prints the mismatch of two master-bias devices, and the
+bench fails unless all seven agree.
 """
 
 import os
@@ -32,35 +32,26 @@ HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 SETTLE = 5 * US
 PERIODS = 13
 WINDOW = PERIODS * 1.6 * US
-SWITCH = SETTLE + WINDOW + 0.2 * US
-SECOND = SWITCH + 4 * US
+STOP = SETTLE + WINDOW + 0.2 * US
 # At the other benches' 5 ns step the windows read 0.4 mV above a run at reltol 1e-6, and a
 # 1 ns step brings them within 0.07 mV for 1.4 times the run time (doc/ci_time.rst).
 STEP = "1n"
 # Rfb (200 kohm) times C1 (20.0 pF), typical at 27 C; 0.7 % apart at 0 C and 70 C
 FEEDBACK_RC = 4.0 * US
 STATE = ["v(xdut.intp)", "v(xdut.intm)", "v(xdut.vgp)", "v(xdut.vgm)"]
-STOP = SECOND + WINDOW + 0.2 * US
-SINGLE_STOP = SETTLE + WINDOW + 0.2 * US
 # A held supply ramps from the trim supply, because the loop started straight at 1.1 V
 # from the settled start took 40 us to recover (tt, 0 C).
 RAMP = (0.2 * US, 1.2 * US)
 FINGERPRINT = ["@n.xdut.xbias.xcore.xm1.nsg13_lv_pmos[delvto]", "@n.xdut.xbias.xcore.xm2.nsg13_lv_pmos[delvto]"]
 
 
-def bit_points(code, later=None, at=SWITCH):
-    """PWL lists (0 or 1) for TRIM5..TRIM0, with an optional change of code at a time."""
-    lists = []
-    for bit in reversed(range(6)):
-        first = code >> bit & 1
-        second = first if later is None else later >> bit & 1
-        lists.append(f"0 {first} {at:.6e} {first} {at + 1e-9:.6e} {second} 1 {second}")
-    return lists
+def bit_points(code):
+    """PWL lists (0 or 1) for TRIM5..TRIM0."""
+    return [f"0 {code >> bit & 1} 1 {code >> bit & 1}" for bit in reversed(range(6))]
 
 
-def supply_points(first, second=None, at=SWITCH):
-    second = first if second is None else second
-    return f"0 {first} {at:.6e} {first} {at + 1 * US:.6e} {second} 1 {second}"
+def supply_points(level):
+    return f"0 {level} 1 {level}"
 
 
 def ramp_points(target):
@@ -80,25 +71,21 @@ def deck(header, netlist):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def alter_code(code, later=None):
-    return [f"alter @vtrimbit{bit}[pwl] = [ {points} ]" for bit, points in zip(reversed(range(6)), bit_points(code, later))]
+def alter_code(code):
+    return [f"alter @vtrimbit{bit}[pwl] = [ {points} ]" for bit, points in zip(reversed(range(6)), bit_points(code))]
 
 
-def transient(simulator, name, temperature, supply, windows=2):
-    """Bridge averages over the 13-period windows of one transient (the second after the switch time),
-    less the charge that each window leaves on C1.
-
-    supply is a PWL list for the supply source.
+def transient(simulator, name, temperature, supply):
+    """Bridge average over the 13-period window of one transient, less the charge that the
+    window leaves on C1. supply is a PWL list for the supply source.
     """
-    stop = STOP if windows == 2 else SINGLE_STOP
     setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply} ]", f"save v(outp) v(outm) {' '.join(STATE)}"]
     finish = ["let bridge = v(outp) - v(outm)", "let stored = (v(xdut.intm) - v(xdut.vgp)) - (v(xdut.intp) - v(xdut.vgm))",
               f"wrdata {name}.dat bridge stored"]
-    for line in setup + [f"tran {STEP} {stop:.6e}"] + finish:
+    for line in setup + [f"tran {STEP} {STOP:.6e}"] + finish:
         simulator.command(line)
     table = read_table(simulator.folder / f"{name}.dat", ["bridge", "stored"])
-    return [balanced_average(table["scale"], table["bridge"], table["stored"], start, PERIODS, FEEDBACK_RC)
-            for start in (SETTLE, SECOND)[:windows]]
+    return balanced_average(table["scale"], table["bridge"], table["stored"], SETTLE, PERIODS, FEEDBACK_RC)
 
 
 def fingerprint(simulator):
@@ -147,9 +134,19 @@ def collect_file(folder, name, pipe):
     return (place / "result.txt").read_text().strip()
 
 
-def hold(simulator, name, temperature, supply):
-    (offset,) = transient(simulator, name, temperature, ramp_points(supply), windows=1)
+def measure(simulator, name, code, temperature, supply):
+    """Offset at a code, with the mismatch draw that the process saw."""
+    for line in alter_code(code):
+        simulator.command(line)
+    offset = transient(simulator, name, temperature, supply)
     return f"{offset!r} {fingerprint(simulator)}"
+
+
+def forked(simulator, folder, runs):
+    """Runs each (name, code, temperature, supply) in a process of its own; offsets and draws."""
+    pipes = [fork_run(folder, name, lambda run=run: measure(simulator, *run)) for run in runs]
+    results = [collect_file(folder, run[0], pipe).split(" ", 1) for run, pipe in zip(runs, pipes)]
+    return [float(offset) for offset, _ in results], [mark for _, mark in results]
 
 
 def trim_sample(folder, header, netlist):
@@ -159,29 +156,24 @@ def trim_sample(folder, header, netlist):
     simulator = Session(folder, folder / "trim.sp")
     for line in ["set wr_singlescale", "set wr_vecnames"]:
         simulator.command(line)
+    trim_point = (TRIM_TEMP, supply_points(TRIM_SUPPLY))
 
     # offset and DAC step at 27 C, 1.2 V
-    for line in alter_code(LOW_CODE, HIGH_CODE):
-        simulator.command(line)
-    low, high = transient(simulator, "step", TRIM_TEMP, supply_points(TRIM_SUPPLY))
+    (low, high), marks = forked(simulator, folder, [(f"code_{code}", code, *trim_point) for code in (LOW_CODE, HIGH_CODE)])
     offset_at, step = linear_offset(low, high)
     code = search(offset_at, TRIM_SUPPLY)
 
-    # the chosen code here at 27 C, and held at the four corners of supply and temperature
-    for line in alter_code(code):
-        simulator.command(line)
-    names = [f"held_{temperature:g}c_{supply:g}v" for temperature, supply in HELD]
-    pipes = [fork_run(folder, name, lambda name=name, condition=condition: hold(simulator, name, *condition))
-             for name, condition in zip(names, HELD)]
-    (trimmed,) = transient(simulator, "trimmed", TRIM_TEMP, supply_points(TRIM_SUPPLY), windows=1)
-    mark = fingerprint(simulator)
-    held = [collect_file(folder, name, pipe).split(" ", 1) for name, pipe in zip(names, pipes)]
-    if any(other != mark for _, other in held):
-        raise MeasureError(f"a hold saw another mismatch draw: {mark} against {[other for _, other in held]}")
+    # the chosen code at 27 C, 1.2 V and held at the four corners of supply and temperature
+    runs = [("trimmed", code, *trim_point)]
+    runs += [(f"held_{temperature:g}c_{supply:g}v", code, temperature, ramp_points(supply)) for temperature, supply in HELD]
+    offsets, held_marks = forked(simulator, folder, runs)
+    mark = marks[0]
+    if any(other != mark for other in marks + held_marks):
+        raise MeasureError(f"the runs saw different mismatch draws: {marks + held_marks}")
 
     untrimmed = offset_at(32)
     return {"untrimmed": untrimmed, "step": step, "code": code, "count": count(offset_at(code), TRIM_SUPPLY),
-            "offsets": [trimmed] + [float(offset) for offset, _ in held], "fingerprint": mark}
+            "offsets": offsets, "fingerprint": mark}
 
 
 def main():

@@ -124,3 +124,9 @@ def test_balanced_average_needs_matching_state():
     time, wave = pwm(0.5, 30)
     with pytest.raises(MeasureError):
         balanced_average(time, wave, wave[:-1], 0, 13, 4e-6)
+
+
+def test_balanced_average_is_a_plain_float():
+    time, wave = pwm(0.5, 30)
+    value = balanced_average(time, wave, wave * 0, 0, 13, 4e-6)
+    assert type(value) is float and float(repr(value)) == value
