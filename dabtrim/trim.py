@@ -144,7 +144,7 @@ def measure(simulator, name, code, temperature, supply):
 
 def forked(simulator, folder, runs):
     """Runs each (name, code, temperature, supply) in a process of its own; offsets and draws."""
-    pipes = [fork_run(folder, name, lambda run=run: measure(simulator, *run)) for run in runs]
+    pipes = [fork_run(folder, run[0], lambda run=run: measure(simulator, *run)) for run in runs]
     results = [collect_file(folder, run[0], pipe).split(" ", 1) for run, pipe in zip(runs, pipes)]
     return [float(offset) for offset, _ in results], [mark for _, mark in results]
 
