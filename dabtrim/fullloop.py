@@ -28,7 +28,7 @@ POWER = {"segments": [(0, 0.804)], "stop": 31 * US, "window": (10 * US, 13)}
 IDLE = {"window": (25 * US, 13)}
 FULLSCALE = {"segments": [(0, 0.95)], "stop": 26 * US, "window": (5 * US, 13)}
 # The tone period holds 100 carrier periods, and the window one tone period. Windows from
-# 15 to 30 us read within 0.1 % of each other at every corner, so it starts 20 us in.
+# 15 to 30 us read within 0.13 % of each other at every corner, so it starts 20 us in.
 TONE = {"frequency": 6.25e3, "amplitude": 0.5, "stop": 181 * US, "window": 20 * US}
 
 STREAMS = {"dc": DC, "power": POWER, "fullscale": FULLSCALE}

@@ -33,8 +33,8 @@ SETTLE = 5 * US
 PERIODS = 13
 WINDOW = PERIODS * 1.6 * US
 STOP = SETTLE + WINDOW + 0.2 * US
-# At the other benches' 5 ns step the windows read 0.4 mV above a run at reltol 1e-6, and a
-# 1 ns step brings them within 0.07 mV for 1.4 times the run time (doc/ci_time.rst).
+# At the other benches' 5 ns step a window at tt read 0.4 mV above a run at reltol 1e-6, and
+# a 1 ns step brings it within 0.07 mV for 1.5 times the run time (doc/ci_time.rst).
 STEP = "1n"
 # Rfb (200 kohm) times C1 (20.0 pF), typical at 27 C; 0.7 % apart at 0 C and 70 C
 FEEDBACK_RC = 4.0 * US

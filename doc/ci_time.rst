@@ -47,48 +47,145 @@ at the ff_wcs_cold crossing and gave a second pulse pair.
 Convergence of the trim windows
 -------------------------------
 
-One mismatch sample (sample 1 of the trim row, seed 1) on the schematic with
-wire loads, in the trim bench as it stands, at reltol 1e-4 and 1e-5:
+The offset windows scattered because each one left a different charge on C1.
+The charge balance at the virtual grounds holds over any window of length T::
+
+    mean(OUTP - OUTM) = Rfb * (mean input current) + Rfb * C1 * (s(stop) - s(start)) / T
+
+where s is the differential voltage across C1 and Rfb C1 is 4.0 us (200 kohm
+and 20.0 pF at tt and 27 C, 0.7 % apart at 0 C and 70 C, 19 % apart at the
+resistor and capacitor corners). The trim bench takes the second term off
+each 13-period window (``dabtrim.measure.balanced_average``). On one 60 us
+run at tt, code 32 and no mismatch on the extracted integrator, sliding
+windows from 2 us on scattered by 0.60 mV (standard deviation) as plain
+averages and by 0.03 mV with the correction, which also needs no settling
+beyond 5 us. A fitted time constant of 4.1 us gave the least scatter.
+
+With the scatter gone, the simulator's own error shows. The same 26 us run,
+read in the corrected window from 5.2 us, at other settings (runs of
+2026-12-22 between 19:14 and 20:20, five to eight simulations at once, so
+the times compare only roughly):
 
 .. list-table::
    :header-rows: 1
 
    * - reltol
-     - untrimmed
-     - step
-     - 27 C, 1.2 V
-     - 0 C, 1.1 V
-     - 0 C, 1.32 V
-     - 70 C, 1.1 V
-     - 70 C, 1.32 V
-   * - 1e-4
-     - +0.438 mV
-     - 1.272 mV
-     - +0.330 mV
-     - +0.498 mV
-     - +0.045 mV
-     - +0.193 mV
-     - +0.160 mV
+     - Step limit and options
+     - Window
+     - Run time
+   * - 1e-6
+     - 5 ns, trtol 50
+     - +0.450 mV
+     - 937 s
    * - 1e-5
-     - -0.093 mV
-     - 1.283 mV
-     - -0.283 mV
-     - -0.711 mV
-     - -0.774 mV
-     - -0.710 mV
-     - -0.107 mV
+     - 5 ns, trtol 50
+     - +0.463 mV
+     - 483 s
+   * - 1e-5
+     - 1 ns, trtol 50
+     - +0.463 mV
+     - 632 s
+   * - 1e-5
+     - 5 ns, trtol 7
+     - +0.452 mV
+     - 830 s
+   * - 3e-5
+     - 5 ns, trtol 50
+     - +0.545 mV
+     - 344 s
+   * - 1e-4
+     - 5 ns, trtol 50 (the other benches)
+     - +0.851 mV
+     - 227 s, 239 s
+   * - 1e-4
+     - 2 ns, trtol 50
+     - +0.814 mV
+     - 272 s
+   * - 1e-4
+     - 1 ns, trtol 50 (the trim bench)
+     - +0.386 mV
+     - 317 s, 359 s
+   * - 1e-4
+     - 1 ns, trtol 50, KLU
+     - +0.406 mV
+     - 305 s
+   * - 1e-4
+     - 5 ns, trtol 20
+     - +0.500 mV
+     - 322 s, 362 s
+   * - 1e-4
+     - 5 ns, trtol 7
+     - +0.482 mV
+     - 442 s
+   * - 1e-4
+     - 5 ns, gear
+     - +0.539 mV
+     - 339 s
 
-The two disagree by 0.27 to 1.21 mV, more than the 0.2 mV that the offset
-rows can stand. The windows are not the only cause. Sliding 13-period
-windows over one 60 us run at tt without mismatch, from the settled start,
-scatter by about 0.4 mV at 1e-4 and at 1e-5 alike after the first 10 us, and
-their means over 11 to 40 us agree within 0.15 mV (-0.6 and -0.45 mV). A
-single window therefore carries about 0.4 mV of its own, whatever the
-tolerance, and tightening reltol alone would triple the trim bench's time
-without removing it. The same runs set the settling: windows starting 5 to
-6 us after the settled start read up to 1.5 mV high, and from 11 us on they
-stay within the scatter, so a window from an operating point now starts
-12 us in. This item stays open in signoff/pending.
+The three runs with two times ran side by side, so a 1 ns step or trtol 20
+costs 1.5 times the run time of the other benches' setting. KLU stopped on a
+singular matrix at the operating point of a mismatch sample and is not used.
+The trim bench runs at a 1 ns step.
+
+One mismatch sample (sample 1, seed 1) in the trim bench at a 1 ns step with
+reltol 1e-4 and 1e-5, and at the 5 ns step of the other benches (runs of
+2026-12-22 from 19:57 on commit "Trim windows take off the charge left on C1",
+whose code step still ran inside one transient, and from 20:32 on commit
+"Trim runs are named by their own tuple"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - 1e-4, 5 ns
+     - 1e-4, 1 ns
+     - 1e-5, 1 ns
+     - 1 ns apart
+   * - code 16, 27 C, 1.2 V
+     - -18.530 mV
+     - -18.714 mV
+     - -18.884 mV
+     - 0.170 mV
+   * - code 48, 27 C, 1.2 V
+     - +21.375 mV
+     - +21.251 mV
+     - +21.084 mV
+     - 0.167 mV
+   * - code 31, 27 C, 1.2 V
+     - +0.193 mV
+     - +0.018 mV
+     - -0.117 mV
+     - 0.135 mV
+   * - code 31, 0 C, 1.1 V
+     - +0.548 mV
+     - +0.370 mV
+     - +0.072 mV
+     - 0.298 mV
+   * - code 31, 0 C, 1.32 V
+     - -0.208 mV
+     - -0.159 mV
+     - -0.059 mV
+     - 0.100 mV
+   * - code 31, 70 C, 1.1 V
+     - +0.366 mV
+     - +0.401 mV
+     - -0.068 mV
+     - 0.469 mV
+   * - code 31, 70 C, 1.32 V
+     - +0.159 mV
+     - +0.191 mV
+     - -0.074 mV
+     - 0.265 mV
+
+All three chose code 31, and each trimmed window read within 0.03 mV of the
+offset that its two code windows predict. At a 1 ns step the windows at 27 C
+agree with reltol 1e-5 within 0.2 mV, where the 5 ns step parts by 0.29 to
+0.35 mV, but three holds do not: at 1.1 V the two tolerances part by 0.30
+and 0.47 mV. Settling is not the cause. The 70 C, 1.1 V hold run on to 50 us
+at reltol 1e-4 read +0.41 mV in its first windows and +0.29 to +0.36 mV from
+18 us on. A bench at reltol 1e-5 would take about twice the trim bench's
+time again, which CI does not have, so the bench runs at reltol 1e-4 with a
+1 ns step and the item stays open in signoff/pending (trim_window_convergence).
 
 Tone frequency
 --------------
@@ -96,7 +193,11 @@ Tone frequency
 A tone whose period is a whole number of carrier periods shortens the four
 tone runs. 12.5 kHz (50 periods, 111 us a run against 231 us) read an
 amplitude error of +4.6% at tt, past function_tt (3%), so the tone runs
-6.25 kHz (100 periods, 191 us), which read 0.77% at tt on the schematic.
+6.25 kHz (100 periods), which read 0.77% at tt on the schematic. Its window
+started 30 us in. Read from 15, 20, 25 and 30 us in the tone runs of the
+clean-clone CI run of 2026-12-22 at 15:31, the amplitude error moved by 0.07
+to 0.13% at each corner, against limits of 3 and 5%, so the window now starts
+20 us in and the run takes 181 us.
 
 Runs
 ----

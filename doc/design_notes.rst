@@ -250,15 +250,30 @@ Bridge layout
    the dead-time substrate current returns through VSSP and not under the
    front end.
 
-Second trim window 5 us after the code step
-   The step transient switches TRIM from 16 to 48, a 41 mV step of the
-   bridge average, and starts its second window 5 us later. A window 5 us
-   after the settled start still read about 1.5 mV off, and in the 8-sample
-   run of 2026-12-22 (extracted integrator) the trimmed offsets at 27 C came
-   out 0.4 mV below the offsets that each sample's fit predicted for its
-   code, with a spread of 0.5 mV. The second window is left at 5 us for now,
-   because 7 us more a sample does not fit the CI budget, and it is one of the
-   open points of the trim bench's accuracy in signoff/pending.
+Trim windows and the charge on C1
+   The 13-period trim windows scattered by about 0.4 mV from window to window
+   at any tolerance, needed 12 us of settling from an operating point, and the
+   trimmed offsets read 0.4 mV below the offsets that each sample's fit
+   predicted. All three came from the charge that a window leaves on C1: the
+   bridge average over a window equals Rfb times the mean input current plus
+   Rfb C1 times the change of the differential C1 voltage over the window
+   length. The bench now takes that term off each window (Rfb C1 = 4.0 us).
+   Sliding windows of one run then agree within 0.03 mV (standard deviation)
+   from 2 us on, windows start 5 us after the operating point, every window
+   runs in a forked process of its own, and a trimmed window reads within
+   0.03 mV of its prediction (doc/ci_time.rst).
+
+Simulator tolerance of the trim windows
+   With the scatter gone, the corrected window at tt read +0.85 mV at the
+   whole-macro benches' setting (reltol 1e-4, 5 ns step limit, trtol 50)
+   against +0.45 mV at reltol 1e-6. A 2 ns step limit did not help (+0.81 mV)
+   and a 1 ns one did (+0.39 mV), as did trtol 20 or 7 (+0.50, +0.48 mV), each
+   for about 1.5 times the run time, so the error comes from fast events of
+   a few nanoseconds that the loose truncation-error control steps over. The
+   trim bench runs at a 1 ns step. In a mismatch sample its windows at 27 C
+   agree with reltol 1e-5 within 0.17 mV, but the holds at 1.1 V part by 0.30
+   and 0.47 mV, and a longer hold showed that they are settled. reltol 1e-5
+   would double the trim bench's time again, so the item stays open.
 
 Virtual-ground error charge on the drawn integrator
    On the extracted integrator the bridge-edge charge reads 4.48 fC at tt
