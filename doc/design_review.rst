@@ -192,10 +192,13 @@ and CI record. Its findings and what became of them:
    * - D9
      - Sub-mV trim averages moved with the simulator's tolerances.
      - high
-     - Not closed. One sample read 0.5 to 1.2 mV apart at reltol 1e-4 and
-       1e-5 in every window. Sliding 13-period windows of one 60 us run
-       scatter by about 0.4 mV at both tolerances, while their means agree
-       within 0.15 mV, so a single window's scatter, not the tolerance,
-       sets the spread. Longer windows would cut it at a cost that CI does
-       not have now.
-     - doc/ci_time.rst; pending item trim_window_convergence
+     - Partly closed. The windows scattered because each left a different
+       charge on C1; the bench takes that charge off (Rfb C1 = 4.0 us),
+       which cut the scatter of sliding windows from 0.60 to 0.03 mV and the
+       settling from 12 to 5 us. With the scatter gone, a window at tt read
+       +0.85 mV at the 5 ns step against +0.45 mV at reltol 1e-6, and +0.39
+       mV at a 1 ns step, which the trim bench now takes. In sample 1 the
+       windows at 27 C agree with reltol 1e-5 within 0.17 mV, but the holds
+       at 1.1 V part by 0.30 and 0.47 mV.
+     - trim bench; the comparison in doc/ci_time.rst; pending item
+       trim_window_convergence

@@ -114,7 +114,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | Bench | Row | What it runs |
 |---|---|---|
 | dc | gain_error | whole macro at densities 0.25 then 0.75 from a settled start, bridge averages over 13 carrier periods each |
-| trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, the code chosen and measured in one loaded circuit and held in four processes forked from it (see below) |
+| trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, every window in a process forked from one loaded circuit, the code chosen from two of them (see below) |
 | idle | idle_current | whole macro from a supply ramp with the idle stream 0101..., supply current over 13 periods |
 | power | efficiency, switch_voltage | steady 8 mW (density 0.804) with 1 nH pins, load power over supply power including VREF, rail excursions and the peak drain-source and drain-gate voltage of the four bridge switches |
 | fullscale | one_pulse_per_period, switch_voltage_fullscale | density 0.95 with 1 nH pins, transition pairs of both comparator outputs in each of 13 periods, switch voltages |
@@ -152,11 +152,13 @@ carrier and bridge at their steady levels for the operating point.
 The trim bench does not use the trim engine yet, since the engine is not built.
 It applies the engine's rule in Python instead: from the offsets measured at
 codes 16 and 48 it predicts each trial code's count over 8192 cycles and keeps
-a bit while that count is at most +4. The chosen code is measured at 27 C and
-1.2 V in the loaded circuit, and the four holds (0 and 70 C, 1.1 and 1.32 V)
-run in processes forked from it. Each process prints the mismatch of two
-master-bias devices, and the bench fails unless all five agree. A window from
-an operating point starts 12 us in, and each hold ramps its supply from 1.2 V.
+a bit while that count is at most +4. The chosen code is then measured at 27 C
+and 1.2 V and held at 0 and 70 C, 1.1 and 1.32 V. Every window runs in a
+process forked from the loaded circuit, each process prints the mismatch of
+two master-bias devices, and the bench fails unless all seven agree. Each
+13-period window starts 5 us after its operating point, takes off the charge
+that it leaves on C1, and runs at a 1 ns step (doc/ci_time.rst); each hold
+ramps its supply from 1.2 V.
 
 ## Open items
 
