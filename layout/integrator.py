@@ -13,9 +13,9 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = [ROOT / "cells" / name for name in ("ota1.spice", "assist.spice", "input_dac.spice", "integrator.spice")]
 PORTS = "VDDA VSSA VREF DIN OUTP OUTM VGP VGM INTP INTM IBINT IBFB".split()
-# differential nets whose tracks and trunks are drawn to the same length
-PAIRS = [("VGP", "VGM"), ("INTP", "INTM"), ("OUTP", "OUTM"), ("ccp", "ccm"), ("milp", "milm"),
-         ("dt", "dc"), ("xdac/rp", "xdac/rm"), ("xassist/fp", "xassist/fm"), ("xassist/sop", "xassist/som")]
+# differential nets whose tracks and trunks are drawn to the same length; their trunks come first
+PAIRS = [("dt", "dc"), ("xassist/sop", "xassist/som"), ("xassist/fp", "xassist/fm"), ("VGP", "VGM"), ("INTP", "INTM"),
+         ("OUTP", "OUTM"), ("ccp", "ccm"), ("milp", "milm"), ("xdac/rp", "xdac/rm")]
 PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -314,15 +314,15 @@ def bar_array(kit, name, resistors, order, width, length, dummy_net):
 
 # placement
 
-def side_by_side(nets):
-    """Nets in drawing order: single nets first, then each differential pair with a free place on
-    either side, so that both halves of a pair see the same neighbours."""
+def side_by_side(nets, pairs_first=False):
+    """Nets in drawing order, single nets and then the differential pairs, with a shield place (None)
+    on either side of every net. Both halves of a pair see the same neighbours, and no net sees
+    another: a switched source node of the assistants beside a bias gate upsets their currents."""
     nets = sorted(set(nets))
-    order = [net for net in nets if PARTNER.get(net) not in nets]
-    for first, second in PAIRS:
-        if first in nets and second in nets:
-            order += [None, first, second]
-    return order + [None] * (len(order) > len(nets))
+    singles = [net for net in nets if PARTNER.get(net) not in nets]
+    pairs = [net for pair in PAIRS if all(half in nets for half in pair) for net in pair]
+    order = pairs + singles if pairs_first else singles + pairs
+    return [place for net in order for place in (None, net)] + [None] * bool(order)
 
 
 class Floorplan:
@@ -391,13 +391,15 @@ class Floorplan:
             channels.append((rising, falling))
 
         # stack channels and rows
-        y, tracks, row_y = 0.0, {}, []
+        y, tracks, row_y, shield_y = 0.0, {}, [], []
         for c, (rising, falling) in enumerate(channels):
             y += MARGIN
             for half, nets in ((0, rising), (1, falling)):
                 for net in side_by_side(nets):
                     if net is not None:
                         tracks[c, half, net] = snap(y)
+                    else:
+                        shield_y.append(snap(y))
                     y += TRACK_PITCH
             y += MARGIN - TRACK_PITCH + WIRE
             if c < len(self.rows):
@@ -405,12 +407,14 @@ class Floorplan:
                 row_y.append(snap(y - low))
                 y = row_y[-1] + high
 
-        # trunks for nets on more than one track
+        # trunks for nets on more than one track, pairs nearest the devices to keep their tracks short
         spans = {}
         for (c, half, net), track_y in tracks.items():
             spans.setdefault(net, []).append(track_y)
-        trunk_nets = side_by_side(net for net, ys in spans.items() if len(ys) > 1 or net in PORTS or PARTNER.get(net) in spans)
+        trunk_nets = side_by_side((net for net, ys in spans.items() if len(ys) > 1 or net in PORTS or PARTNER.get(net) in spans),
+                                  pairs_first=True)
         trunk_x = {net: snap(-2.0 - TRUNK_PITCH * index) for index, net in enumerate(trunk_nets) if net is not None}
+        shield_x = [snap(-2.0 - TRUNK_PITCH * index) for index, net in enumerate(trunk_nets) if net is None]
 
         reach, wells = {}, {}
         for c, parts in enumerate(self.rows):
@@ -451,6 +455,7 @@ class Floorplan:
                                     (max(b[2] for b in found), max(b[3] for b in found)), layer=NWELL[0], datatype=NWELL[1]))
 
         # tracks and trunks
+        spread = {}
         for (c, half, net), track_y in tracks.items():
             xs = reach[c, half, net] + ([trunk_x[net]] if net in trunk_x else [])
             partner = PARTNER.get(net)
@@ -459,20 +464,35 @@ class Floorplan:
             left, right = min(xs) - 0.15, max(xs) + 0.15
             if right - left < 1.0:
                 right = left + 1.0
+            spread[track_y] = (left, right)
             top.add(gdstk.rectangle((left, track_y - WIRE / 2), (right, track_y + WIRE / 2), layer=METAL3[0], datatype=METAL3[1]))
             if net in trunk_x:
                 x = trunk_x[net]
                 top.add(gdstk.rectangle((x - CUT / 2, track_y - CUT / 2), (x + CUT / 2, track_y + CUT / 2), layer=VIA3[0], datatype=VIA3[1]))
+        # Shield tracks on VSSA in the free places, each as long as its neighbours and tied to the
+        # nearest shield trunk on its left.
+        for track_y in shield_y:
+            near = [spread[y] for y in spread if abs(y - track_y) < TRACK_PITCH + 0.01]
+            if not near:
+                continue
+            left, right = min(a for a, _ in near), max(b for _, b in near)
+            x = max([sx for sx in shield_x if sx - 0.15 <= left] or [min(shield_x)])
+            left = min(left, x - 0.15)
+            top.add(gdstk.rectangle((left, track_y - WIRE / 2), (right, track_y + WIRE / 2), layer=METAL3[0], datatype=METAL3[1]))
+            top.add(gdstk.rectangle((x - CUT / 2, track_y - CUT / 2), (x + CUT / 2, track_y + CUT / 2), layer=VIA3[0], datatype=VIA3[1]))
+
         self.trunks = {}
         for net, x in trunk_x.items():
             ys = spans[net] + (spans[PARTNER[net]] if PARTNER.get(net) in trunk_x else [])
             low, high = min(ys), max(max(ys), min(ys) + 1.0)
             self.trunks[net] = (x, low, high)
+        self.shields = (shield_x, max(list(tracks.values()) + shield_y))
         return top
 
 
-def guard_rings(top, trunks, box):
-    """An n-well ring on VDDA inside a p+ ring on VSSA, each tied to its trunk at the bottom."""
+def guard_rings(top, trunks, shields, box):
+    """An n-well ring on VDDA inside a p+ ring on VSSA, each tied to its trunk at the bottom, and the
+    shield trunks tied to the VSSA ring."""
     x0, y0, x1, y1 = box
     for net, inset, well in (("VDDA", 4.0, True), ("VSSA", 7.0, False)):
         ax0, ay0, ax1, ay1 = x0 - inset, y0 - inset, x1 + inset, y1 + inset
@@ -507,6 +527,12 @@ def guard_rings(top, trunks, box):
         tie_y = snap(ay0)
         stack = Part("tie")
         via_stack(stack, x, tie_y, 0, 3)
+        if net == "VSSA":
+            # shield trunks join the tie on a Metal4 bar, since nothing else reaches down here
+            shield_x, shield_top = shields
+            stack.box(METAL4, min(shield_x + [x]) - 0.2, tie_y - 0.2, max(shield_x + [x]) + 0.2, tie_y + 0.2)
+            for sx in shield_x:
+                top.add(gdstk.rectangle((sx - WIRE / 2, tie_y - 0.2), (sx + WIRE / 2, shield_top + 0.15), layer=METAL4[0], datatype=METAL4[1]))
         for layer, bx0, by0, bx1, by1 in stack.shapes:
             top.add(gdstk.rectangle((bx0, by0), (bx1, by1), layer=layer[0], datatype=layer[1]))
         top.add(gdstk.rectangle((x - WIRE / 2, tie_y - 0.2), (x + WIRE / 2, low), layer=METAL4[0], datatype=METAL4[1]))
@@ -606,16 +632,18 @@ def draw(kit, library):
     top = plan.build(library, "integrator")
     (x0, y0), (x1, y1) = top.bounding_box()
     x0 = min(x0, min(x for x, _, _ in plan.trunks.values()) - 0.5)
-    guard_rings(top, plan.trunks, (x0, y0, x1, y1))
+    guard_rings(top, plan.trunks, plan.shields, (x0, y0, x1, y1))
     draw_trunks(top, plan.trunks)
     return top
 
 
 def draw_assist(plan, devices, assist):
-    """Assistants: sinks and the replica amplifier, the PMOS source array, then the switches and output sense."""
+    """Assistants: output sense, sinks and the replica amplifier, the PMOS source array, then the
+    switches. The output sense and its switches start their rows, next to the trunks, since the
+    load on the sense nodes delays the feedback assistant against its Rfb current."""
     sinks = ("xmf0", "xmf1", "xmot", "xmo1", "xmo2", "xmkp", "xmkm", "xmcp", "xmcm", "xmlp", "xmlm")
     logic_n = ("xpop", "xpom", "xbp/xmn", "xbm/xmn")
-    plan.row([plan.device(assist + name) for name in sinks[:5] + logic_n], taps="p")
+    plan.row([plan.device(assist + name) for name in logic_n + sinks[:5]], taps="p")
     plan.row([plan.device(assist + name) for name in sinks[5:]], taps="p")
 
     # PMOS sources, one unit per gate finger, with a dummy at each row end
@@ -638,7 +666,7 @@ def draw_assist(plan, devices, assist):
 
     switches = ("xsi1", "xsi2", "xsic1", "xsic2", "xsim1", "xsim2", "xsf1", "xsf2", "xsfc1", "xsfc2", "xsfm1", "xsfm2")
     logic_p = ("xkop", "xkom", "xbp/xmp", "xbm/xmp")
-    plan.row([plan.device(assist + name) for name in switches + ("xmo3", "xmo4") + logic_p], taps="n")
+    plan.row([plan.device(assist + name) for name in logic_p + switches[6:] + switches[:6] + ("xmo3", "xmo4")], taps="n")
 
 
 def draw_dac(plan, devices, dac):
