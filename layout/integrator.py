@@ -13,7 +13,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = [ROOT / "cells" / name for name in ("ota1.spice", "assist.spice", "input_dac.spice", "integrator.spice")]
 PORTS = "VDDA VSSA VREF DIN OUTP OUTM VGP VGM INTP INTM IBINT IBFB".split()
-# differential nets whose tracks and trunks are drawn to the same length; their trunks come first
+# differential nets, drawn to the same length, whose trunks come first
 PAIRS = [("dt", "dc"), ("xassist/sop", "xassist/som"), ("xassist/fp", "xassist/fm"), ("VGP", "VGM"), ("INTP", "INTM"),
          ("OUTP", "OUTM"), ("ccp", "ccm"), ("milp", "milm"), ("xdac/rp", "xdac/rm")]
 PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
