@@ -75,7 +75,14 @@ vamp amilp 0 0.35
 vamm amilm 0 0.35
 faibfb 0 aibfb vmsense 1
 * Rin copy for the signal current it stands for
-xrin rin 0 0 rppd w=1u l=96.2u b=7
+xrin1 rin rin1 0 rppd w=1u l=97.31u b=0
+xrin2 rin1 rin2 0 rppd w=1u l=97.31u b=0
+xrin3 rin2 rin3 0 rppd w=1u l=97.31u b=0
+xrin4 rin3 rin4 0 rppd w=1u l=97.31u b=0
+xrin5 rin4 rin5 0 rppd w=1u l=97.31u b=0
+xrin6 rin5 rin6 0 rppd w=1u l=97.31u b=0
+xrin7 rin6 rin7 0 rppd w=1u l=97.31u b=0
+xrin8 rin7 0 0 rppd w=1u l=97.31u b=0
 vrin rin 0 1
 
 * OTA1 alone, open loop in AC, DC held through the inductors

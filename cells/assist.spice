@@ -28,7 +28,14 @@ xmf2 pf pf VDDA VDDA sg13_lv_pmos w=8u l=4u ng=4
 * units carries (VREF/2)/Rin/8.
 xrh1 VREF vh VSSA rppd w=0.5u l=200u b=9
 xrh2 vh VSSA VSSA rppd w=0.5u l=200u b=9
-xrrep vx VSSA VSSA rppd w=1u l=96.2u b=7
+xrrep1 vx rep1 VSSA rppd w=1u l=97.31u b=0
+xrrep2 rep1 rep2 VSSA rppd w=1u l=97.31u b=0
+xrrep3 rep2 rep3 VSSA rppd w=1u l=97.31u b=0
+xrrep4 rep3 rep4 VSSA rppd w=1u l=97.31u b=0
+xrrep5 rep4 rep5 VSSA rppd w=1u l=97.31u b=0
+xrrep6 rep5 rep6 VSSA rppd w=1u l=97.31u b=0
+xrrep7 rep6 rep7 VSSA rppd w=1u l=97.31u b=0
+xrrep8 rep7 VSSA VSSA rppd w=1u l=97.31u b=0
 xmrep vx gi VDDA VDDA sg13_lv_pmos w=16u l=4u ng=8
 * replica amplifier; the PMOS diode load sits at the level of gi, so the
 * mirror has no systematic offset

@@ -29,8 +29,22 @@ xsn rp DC VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 xsmp rm DT VREF VREF sg13_lv_pmos w=4u l=0.13u ng=2
 xsmn rm DT VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 
-* Rin, 200 kohm in 8 segments
-xrinp rp VGP VSSA rppd w=1u l=96.2u b=7
-xrinm rm VGM VSSA rppd w=1u l=96.2u b=7
+* Rin, 200 kohm in eight straight bars, as drawn
+xrinp1 rp inp1 VSSA rppd w=1u l=97.31u b=0
+xrinp2 inp1 inp2 VSSA rppd w=1u l=97.31u b=0
+xrinp3 inp2 inp3 VSSA rppd w=1u l=97.31u b=0
+xrinp4 inp3 inp4 VSSA rppd w=1u l=97.31u b=0
+xrinp5 inp4 inp5 VSSA rppd w=1u l=97.31u b=0
+xrinp6 inp5 inp6 VSSA rppd w=1u l=97.31u b=0
+xrinp7 inp6 inp7 VSSA rppd w=1u l=97.31u b=0
+xrinp8 inp7 VGP VSSA rppd w=1u l=97.31u b=0
+xrinm1 rm inm1 VSSA rppd w=1u l=97.31u b=0
+xrinm2 inm1 inm2 VSSA rppd w=1u l=97.31u b=0
+xrinm3 inm2 inm3 VSSA rppd w=1u l=97.31u b=0
+xrinm4 inm3 inm4 VSSA rppd w=1u l=97.31u b=0
+xrinm5 inm4 inm5 VSSA rppd w=1u l=97.31u b=0
+xrinm6 inm5 inm6 VSSA rppd w=1u l=97.31u b=0
+xrinm7 inm6 inm7 VSSA rppd w=1u l=97.31u b=0
+xrinm8 inm7 VGM VSSA rppd w=1u l=97.31u b=0
 
 .ends input_dac

@@ -593,13 +593,18 @@ def draw(kit, library):
     # Rin, Rfb and the assistants' copy of Rin in one interdigitated array of straight segments,
     # then the long resistors
     members = {"A": dac + "xrinp", "B": dac + "xrinm", "C": network + "xrfbp", "D": network + "xrfbm", "E": assist + "xrrep"}
-    ends = {}
-    for letter, name in members.items():
-        _, nets, sizes = devices[name]
-        plan.used.add(name)
-        ends[letter] = nets[:2]
-    _, _, sizes = devices[members["A"]]
-    segments = int(sizes["b"]) + 1
+    ends, bars = {}, {}
+    for letter, base in members.items():
+        chain = []
+        while f"{base}{len(chain) + 1}" in devices:
+            chain.append(devices[f"{base}{len(chain) + 1}"])
+            plan.used.add(f"{base}{len(chain)}")
+        links = [nets[:2] for _, nets, _ in chain]
+        if not chain or any(a[1] != b[0] for a, b in zip(links, links[1:])) or len({str(s) for _, _, s in chain}) > 1:
+            raise SystemExit(f"{base}: not a chain of equal bars")
+        ends[letter], bars[letter] = (links[0][0], links[-1][1]), len(chain)
+    _, _, sizes = devices[members["A"] + "1"]
+    segments = bars["A"]
     # Each bar keeps the schematic's resistance: the bends' share of leff goes into the bars.
     width, length = microns(sizes["w"]), microns(sizes["l"])
     bar = snap(length + int(sizes["b"]) * (2 / 1.85 * (width + 0.006) + 0.18) / segments)
