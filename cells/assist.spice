@@ -62,8 +62,8 @@ xsim1 MILM DC iam VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xsim2 MILP DT iam VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bridge state from the outputs
-* The feedback assistant must switch when the output moves, which at idle is the start of
-* the dead time, one dead time before the high-side gate. So each output is read at the far
+* The feedback assistant must follow the output, which at idle moves at the start of the
+* dead time, one dead time before the high-side gate. So each output is read at the far
 * end of its Rfb through an NMOS pass device with its gate on VDDA: it clips the diode
 * excursion above VDDA, and the keeper then lifts the sense node to VDDA. The inverter is
 * skewed low because the pass device only brings the node to VDDA less a threshold.
@@ -71,8 +71,23 @@ xpop sop VDDA OUTP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpom som VDDA OUTM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xkop sop fm VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 xkom som fp VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
-xbp som fp VDDA VSSA assist_sense
-xbm sop fm VDDA VSSA assist_sense
+xbp somd fp VDDA VSSA assist_sense
+xbm sopd fm VDDA VSSA assist_sense
+
+* sense delay
+* The Rfb current reaches the virtual ground only after the distributed RC of its eight
+* bars has charged, so the inverters read the sense nodes through an rppd RC, which
+* tracks the bars' sheet resistance. The delay sits ahead of the skewed inverters, so the
+* new switch still turns on before the old one turns off. Slow edges at the switch gates
+* instead lift the common source at each crossing, and its 170 fF of wiring then moves
+* about 50 fC from one output to the other. At ss and 0 C the pass device's slow rise
+* adds several ns of its own, so the RC stays short of the typical optimum.
+* 21 kohm
+xrdp som somd VSSA rppd w=0.5u l=9.67u b=3
+xrdm sop sopd VSSA rppd w=0.5u l=9.67u b=3
+* 200 fF, bottom plate on the delayed node
+xcdp VSSA somd cap_cmim w=11.54u l=11.54u
+xcdm VSSA sopd cap_cmim w=11.54u l=11.54u
 
 * feedback assistant
 * 8 units: +-(VDD/2)/Rfb*(1 + Cz/C1) at the outputs

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = [ROOT / "cells" / name for name in ("ota1.spice", "assist.spice", "input_dac.spice", "integrator.spice")]
 PORTS = "VDDA VSSA VREF DIN OUTP OUTM VGP VGM INTP INTM IBINT IBFB".split()
 # differential nets, drawn to the same length, whose trunks come first
-PAIRS = [("dt", "dc"), ("xassist/sop", "xassist/som"), ("xassist/fp", "xassist/fm"), ("VGP", "VGM"), ("INTP", "INTM"),
+PAIRS = [("dt", "dc"), ("xassist/sop", "xassist/som"), ("xassist/sopd", "xassist/somd"), ("xassist/fp", "xassist/fm"), ("VGP", "VGM"), ("INTP", "INTM"),
          ("OUTP", "OUTM"), ("ccp", "ccm"), ("milp", "milm"), ("xdac/rp", "xdac/rm")]
 PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
@@ -644,8 +644,8 @@ def draw(kit, library):
 
 def draw_assist(plan, devices, assist):
     """Assistants: output sense, sinks and the replica amplifier, the PMOS source array, then the
-    switches. The output sense and its switches start their rows, next to the trunks, since the
-    load on the sense nodes delays the feedback assistant against its Rfb current."""
+    switches. The output sense and its switches start their rows, next to the trunks, since a
+    load on the sense nodes adds a delay that does not track the Rfb bars."""
     sinks = ("xmf0", "xmf1", "xmot", "xmo1", "xmo2", "xmkp", "xmkm", "xmcp", "xmcm", "xmlp", "xmlm")
     logic_n = ("xpop", "xpom", "xbp/xmn", "xbm/xmn")
     plan.row([plan.device(assist + name) for name in logic_n + sinks[:5]], taps="p")
@@ -672,6 +672,9 @@ def draw_assist(plan, devices, assist):
     switches = ("xsi1", "xsi2", "xsic1", "xsic2", "xsim1", "xsim2", "xsf1", "xsf2", "xsfc1", "xsfc2", "xsfm1", "xsfm2")
     logic_p = ("xkop", "xkom", "xbp/xmp", "xbm/xmp")
     plan.row([plan.device(assist + name) for name in logic_p + switches[6:] + switches[:6] + ("xmo3", "xmo4")], taps="n")
+
+    # sense delay right above the inverters' PMOS, so that its wires add little to its capacitors
+    plan.row([plan.device(assist + name) for name in ("xrdp", "xcdp", "xcdm", "xrdm")])
 
 
 def draw_dac(plan, devices, dac):
