@@ -284,11 +284,25 @@ Virtual-ground error charge on the drawn integrator
    gates and replica nodes of the PMOS source array (20 to 75 fF each, and 40
    to 220 fF between the halves of each pair) added several fC; a layout
    with a grounded shield beside every track and trunk cut them to about
-   1 fF and the charge to 3.50 fC at tt (3.0 to 4.3 fC over the corners),
-   but it is not in this landing yet. The rest comes from Rin and Rfb, which
-   are drawn as eight straight bars: the extraction lumps each bar's
-   capacitance at its ends, so the chain acts as a distributed RC with a real
-   delay, while the schematic's single bent rppd shows none. Replacing the
-   chains by single rppd devices in the extracted netlist gave 0.94 fC. The
-   schematic must draw Rin and Rfb as the same eight bars, and the
-   assistants be retimed against that delay.
+   1 fF and the charge to 3.50 fC at tt (3.0 to 4.3 fC over the corners).
+   The rest came from Rin and Rfb, which are drawn as eight straight bars:
+   the extraction lumps each bar's capacitance at its ends, so the chain acts
+   as a distributed RC with a real delay (about 3.6 ns Elmore), while the
+   schematic's single bent rppd showed none. The schematic now draws Rin,
+   Rfb and the replica of Rin as the same eight bars, and with them the
+   schematic read 3.72 fC at tt: the feedback assistant switched about 8 ns
+   ahead of the Rfb current.
+
+Delay of the feedback assistant's sense
+   An RC on the assistant's switch gates brought the schematic to 0.13 to
+   0.33 fC but left 2.66 fC on the extracted integrator. Slow gate edges
+   cross at mid-supply and lift the switches' common source (170 fF of
+   shielded wiring) by about 0.3 V at each crossing, which moves about 50 fC
+   from one output to the other. The RC (21 kohm of rppd and 200 fF of MIM)
+   therefore sits ahead of the skewed sense inverters, so the new switch
+   still turns on before the old one turns off, in a row of its own above
+   the switches to keep its wiring short. At ss, 1.1 V and 0 C the pass
+   device raises the sense node slowly and adds several ns of its own: 30
+   kohm, the best value at tt, gave 3.18 fC there, so 21 kohm balances the
+   corners at 0.57 to 1.29 fC on the extracted integrator. The delay costs
+   one row (about 4 % of the area) and about 0.7 uA at tt.

@@ -185,9 +185,12 @@ and CI record. Its findings and what became of them:
      - medium
      - The assistant reads the outputs at the far ends of Rfb. The bridge-
        edge charge fell from 4.3 to 1.5 fC at tt on the schematic (stream
-       edges 0.16 fC). On the extracted integrator it reads 1.2 to 7.9 fC
-       over the corners, from couplings inside the assistants and the
-       distributed RC of the drawn resistor bars, and stays pending.
+       edges 0.16 fC). On the extracted integrator it read 1.2 to 7.9 fC,
+       from couplings inside the assistants and the distributed RC of the
+       drawn resistor bars. A grounded shield beside every track, Rin and
+       Rfb drawn as their eight bars in the schematic too, and a 21 kohm,
+       200 fF delay in the assistant's sense bring it to 0.57 to 1.29 fC
+       over the corners on the extracted integrator.
      - integrator bench, row vg_bridge_charge at every corner
    * - D9
      - Sub-mV trim averages moved with the simulator's tolerances.
