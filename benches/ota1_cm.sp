@@ -23,6 +23,10 @@ rop ops outp 2
 bom oms 0 v={vdd/2-vref/2}-v(servo)/2
 rom oms outm 2
 
+* Rin and Rfb as chains of eight bars left the operating point at tt on a false solution
+* hundreds of volts away, so it starts near the virtual-ground level.
+.nodeset v(vgp)={(0.45+vdd/2)/2} v(vgm)={(0.45+vdd/2)/2} v(intp)={vdd/2} v(intm)={vdd/2}
+
 * the integrator leaf, with the two CMFB loops of OTA1 opened
 xdac vdda 0 vref din vgp vgm dt dc input_dac
 xassist vdda 0 vref dt dc outp outm intp intm ccp ccm milp milm ibfb assist

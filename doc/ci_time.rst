@@ -202,11 +202,13 @@ to 0.13% at each corner, against limits of 3 and 5%, so the window now starts
 Runs
 ----
 
-Wall time of each run in the clean-clone CI run of 2026-12-22 at 15:31
-(``.ci/run`` with an empty HOME, commit "Design review D1 to D9, design notes
-and README for the drawn integrator"), taken from the times of each run's
-first and last files. All eight cores were busy throughout, and two more
-simulations of other work ran beside it for most of the run.
+Wall time of each run in the clean-clone CI run of 2026-12-22 at 21:27
+(``.ci/run`` with an empty HOME, commit "vg_bridge_charge met on the drawn
+integrator: pending row removed; notes on the sense delay"), taken from the
+times of each run's first and last files. Nothing else ran on the machine.
+signoff started the eight trim samples and the four dc runs first, and each
+trim sample forked up to five processes, so about 28 simulations shared the
+eight cores for the first 40 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -217,49 +219,54 @@ simulations of other work ran beside it for most of the run.
      - slow_hot
      - fast_cold
    * - dc (62 us)
-     - 8.5 min
-     - 9.5 min
-     - 8.3 min
-     - 9.2 min
+     - 9 min
+     - 11 min
+     - 10 min
+     - 14 min
    * - power (31 us, 1 nH pins)
-     - 20.4 min
-     - 21.7 min
-     - 18.8 min
-     - 11.0 min
+     - 21 min
+     - 22 min
+     - 21 min
+     - 9 min
    * - idle (46 us)
-     - 19.0 min
+     - 24 min
      -
      -
      -
    * - fullscale (26 us, 1 nH pins, trtol 7)
-     - 7.6 min
-     - 7.1 min
-     - 7.6 min
-     - 7.6 min
-   * - tone (191 us)
-     - 21.9 min
-     - 24.0 min
-     - 21.5 min
-     - 23.9 min
-   * - integrator (9.2 us)
-     - 3.5 min
-     - 2.9 min
-     - 3.3 min
-     - 3.2 min
+     - 6 min
+     - 7 min
+     - 7 min
+     - 7 min
+   * - tone (181 us)
+     - 21 min
+     - 23 min
+     - 22 min
+     - 22 min
 
-The eight trim samples (224 us each: a 59 us step transient, then 33 us at
-27 C in the parent and four 33 us holds in forked processes) took 30 minutes
-(samples 1 to 4, started first) and 40 to 41 minutes (samples 5 to 8), past
-the 25 minutes that a single run may take. The block benches, the planted
-fault and ``signoff/integrator.toml`` take seconds to a few minutes.
+The eight trim samples (seven 26 us windows each at a 1 ns step, two and
+then five in forked processes) took 36 to 37 minutes (samples 1 to 4) and 46
+to 49 minutes (samples 5 to 8), past the 25 minutes that a single run may
+take. The block benches, the planted fault and ``signoff/integrator.toml``
+take seconds to a few minutes.
 
 Wall time
 ---------
 
-The clean-clone CI run of 2026-12-22 at 15:31 took 4815 s (80 minutes) on
-eight cores. That is inside the 120 minutes at which CI stops, but past the
-45 minutes that CI may take and far past the 30-minute aim. The previous run,
-at 11:28 on the schematics with the 5 kHz tone, took 32 minutes. The extracted
-integrator halved the rate of every whole-macro run, the pins nearly doubled
-power and fullscale, and the trim sample grew from 186 to 224 us with its
-longer settling. The budget stays open in signoff/pending (ci_budget).
+The clean-clone CI run of 2026-12-22 at 21:27 took 5303 s (88 minutes) on
+eight cores and exited with SIGNOFF FAIL for dabtrim: the ota1_cm bench found
+a false operating point (virtual grounds at hundreds of volts) at two
+corners once Rin and Rfb became chains of bars, so ota1_cm_stability gave no
+value there. The bench now starts from a nodeset; ``signoff sim`` of ota1_cm
+at the four corners on the next commit read 64.2 to 76.1 degrees, but CI has
+not run again since. signoff/integrator.toml passed. Against the previous
+run (80 minutes with two other simulations beside it) the trim bench now
+costs more, because its windows run at a 1 ns step, and less, because they
+need 5 us of settling instead of 12. CI stays past the 45 minutes that it
+may take, and the budget stays open in signoff/pending (ci_budget). What is
+left to try: fewer devices in the extracted integrator (a copy of its
+netlist with parallel fingers merged ran a 4 us whole-macro transient in
+18.9 s against 28.1 s, and the schematic in 15.4 s), and windows shorter than
+13 carrier periods, which the C1 correction allows once the stream's
+partial cycle at each end is balanced (sliding 8-period pairs scattered by
+0.05 mV on one run).

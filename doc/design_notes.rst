@@ -306,3 +306,11 @@ Delay of the feedback assistant's sense
    kohm, the best value at tt, gave 3.18 fC there, so 21 kohm balances the
    corners at 0.57 to 1.29 fC on the extracted integrator. The delay costs
    one row (about 4 % of the area) and about 0.7 uA at tt.
+
+False operating point of the common-mode stability bench
+   Once Rin and Rfb became chains of eight bars in the schematic, the ota1_cm
+   bench's operating point at tt and one more corner put the virtual grounds
+   at -23 kV and +815 V, and ota1_cm_stability gave no value in the CI run of
+   2026-12-22 at 21:27. The bench now starts from a nodeset at the
+   virtual-ground level, as the noise benches do, and reads 64.2 to 76.1
+   degrees over the corners.

@@ -121,9 +121,11 @@ and CI record. Its findings and what became of them:
        function_tt. A trim sample forks its four holds into processes of
        their own once its code is chosen, and each prints the mismatch of
        two master-bias devices, which must agree with the parent's.
-       reltol 1e-3 is not used anywhere. Not closed: with the extracted
-       integrator in every whole-macro bench, CI took 80 minutes, with trim
-       samples of up to 41 minutes.
+       reltol 1e-3 is not used anywhere. The tone window starts 20 us in
+       (181 us a run), and trim windows start 5 us in with the charge on C1
+       taken off. Not closed: with the extracted integrator in every
+       whole-macro bench and the trim windows at a 1 ns step (D9), CI took
+       88 minutes, with trim samples of up to 49 minutes.
      - doc/ci_time.rst; pending item ci_budget
    * - D2
      - The power bench measured 7.69 mW, not 8 mW.
