@@ -47,7 +47,7 @@ def balanced_average(time, values, state, start, periods, time_constant, period=
     The charge balance at the virtual grounds holds over any window of length T:
     mean(bridge) = Rfb * (mean input current) + Rfb * C1 * (s(stop) - s(start)) / T,
     where s is the differential voltage across C1 and Rfb * C1 the time constant.
-    Without the second term a short window reads what a long one does.
+    With the second term taken off, a short window reads what a long one does.
     """
     average = period_average(time, values, start, periods, period, multiple)
     time, state = _check(time, state)
