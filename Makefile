@@ -6,7 +6,7 @@ CONFIG := signoff/dabtrim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STREAMS := build/streams/dc.inc build/streams/power.inc build/streams/fullscale.inc build/streams/tone.inc
 
-.PHONY: all deps streams tone test unit signoff bench split-rail clean layout
+.PHONY: all deps streams tone test unit signoff bench split-rail clean layout merged
 
 all: streams
 
@@ -19,14 +19,14 @@ $(STREAMS) &: dabtrim/fullloop.py dabtrim/stream.py
 	$(PYTHON) -m dabtrim.fullloop streams build/streams
 
 # main job: the 6.25 kHz tone through the whole macro at the typical corner
-tone: deps streams layout
+tone: deps streams merged
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its verdict, and fail if any fails
-signoff: streams layout
+signoff: streams merged
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
@@ -34,16 +34,21 @@ test: unit signoff
 # one bench at one corner while designing: make bench BENCH=dc CORNER=tt
 BENCH ?= dc
 CORNER ?= tt
-bench: streams layout
+bench: streams merged
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # offset against split rails at code 32 without mismatch, tt devices at 0 C
-split-rail: streams layout
+split-rail: streams merged
 	$(SIGNOFF) sim $(CONFIG) split_rail --corner tt --at temp=0
 
 # integrator layout from its script and the kit's PCells, and its picture
 layout: deps
 	$(PYTHON) layout/integrator.py
+
+# the integrator as whole-macro runs simulate it: Magic's extraction with each device's fingers merged back
+merged: layout
+	$(SIGNOFF) extract signoff/integrator.toml integrator --out build/merged/extract
+	$(PYTHON) -m dabtrim.merge build/extracted/integrator.spice build/merged/integrator.spice
 
 doc/integrator_layout.png: layout
 	LAYOUT_GDS=build/gds/integrator.gds LAYOUT_PNG=$@ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
@@ -53,6 +58,6 @@ clean:
 
 # shortest benches at the crossing corners, outside CI; writes doc/crossings.rst
 .PHONY: crossings
-crossings: deps streams
+crossings: deps streams merged
 	$(PYTHON) -m dabtrim.crossings run benches/crossings.toml build/crossings --signoff $(SIGNOFF) --jobs 2
 	$(PYTHON) -m dabtrim.crossings doc build/crossings/results.json doc/crossings.rst

@@ -23,6 +23,12 @@ rop ops outp 2
 bom oms 0 v={vdd/2-vref/2}-v(servo)/2
 rom oms outm 2
 
+* The operating point found a false solution with the virtual grounds tens of kilovolts away
+* at the ss_bcs_cold crossing. A nodeset on the virtual grounds and outputs alone moved the
+* false solution to three other corners; with the servo held at zero too it holds at the four
+* corners and the three crossings.
+.nodeset v(vgp)={(0.45+vdd/2)/2} v(vgm)={(0.45+vdd/2)/2} v(intp)={vdd/2} v(intm)={vdd/2} v(sint)=0
+
 * the integrator leaf, opened at the OTA1 inputs
 xdac vdda 0 vref din vgp vgm dt dc input_dac
 xassist vdda 0 vref dt dc outp outm intp intm ccp ccm milp milm ibfb assist
