@@ -7,3 +7,6 @@ CARRIER_PERIOD = 1 / CARRIER_HZ
 # The idle stream beats with the carrier at 0.384 fc, so 13 periods hold a
 # whole number of beats.
 BEAT_PERIODS = 13
+
+# The idle stream 0101... is a square of two clock cycles.
+IDLE_PERIOD = 2 / CLOCK_HZ

@@ -41,14 +41,30 @@ def period_average(time, values, start, periods, period=CARRIER_PERIOD, multiple
     return float(np.real(integral(time, values, start, stop))) / (stop - start)
 
 
-def balanced_average(time, values, state, start, periods, time_constant, period=CARRIER_PERIOD, multiple=BEAT_PERIODS):
+def balanced_average(time, values, state, start, periods, time_constant, period=CARRIER_PERIOD, multiple=BEAT_PERIODS,
+                     stream_period=None):
     """Average over whole carrier periods, less the charge that the window left on C1.
 
     The charge balance at the virtual grounds holds over any window of length T:
     mean(bridge) = Rfb * (mean input current) + Rfb * C1 * (s(stop) - s(start)) / T,
     where s is the differential voltage across C1 and Rfb * C1 the time constant.
     With the second term taken off, a short window reads what a long one does.
+
+    The input current still carries the idle stream's partial cycle at the window's
+    ends. With stream_period given (a square stream), the window is averaged with
+    the one half a stream period later, so the partial cycles are high for as long
+    as they are low whatever the path delay, and any whole number of periods will do.
     """
+    if stream_period is None:
+        return _corrected_average(time, values, state, start, periods, time_constant, period, multiple)
+    if not (np.isfinite(stream_period) and 0 < stream_period < period):
+        raise MeasureError(f"a stream period of {stream_period:.4g} s cannot balance a window of {period:.4g} s periods")
+    pair = [_corrected_average(time, values, state, start + shift, periods, time_constant, period, 1)
+            for shift in (0, stream_period / 2)]
+    return float(sum(pair) / 2)
+
+
+def _corrected_average(time, values, state, start, periods, time_constant, period, multiple):
     average = period_average(time, values, start, periods, period, multiple)
     time, state = _check(time, state)
     stop = start + periods * period

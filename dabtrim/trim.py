@@ -15,6 +15,7 @@ import os
 import re
 from pathlib import Path
 
+from . import IDLE_PERIOD
 from .measure import balanced_average
 from .session import Session, supervised
 from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
@@ -28,13 +29,21 @@ HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 
 # Windows take off the charge that they leave on C1 (dabtrim.measure.balanced_average),
 # which leaves a window from the settled start within 0.1 mV of later ones from 5 us on
-# (doc/ci_time.rst).
+# (doc/ci_time.rst). The correction reads C1's voltage at the window's ends, so they must
+# stay clear of the bridge edges (0.03 and 0.53 of a carrier period here): ends within 50 ns
+# of an edge read up to 0.6 mV off at 5 periods. From 5 us the ends sit at 0.125.
 SETTLE = 5 * US
-PERIODS = 13
+# Each window is read twice, half a stream period apart, so the idle stream's partial cycle
+# at its ends is balanced and the window need not hold 13 periods. On sample 1 (seed 1) at tt,
+# every window read within 0.05 mV of its 13-period reading at 5 periods, against 0.10 mV at
+# 4 and 0.11 mV at 6.
+PERIODS = 5
 WINDOW = PERIODS * 1.6 * US
-STOP = SETTLE + WINDOW + 0.2 * US
+STOP = SETTLE + WINDOW + IDLE_PERIOD / 2 + 0.2 * US
 # At the other benches' 5 ns step a window at tt read 0.4 mV above a run at reltol 1e-6, and
-# a 1 ns step brings it within 0.07 mV for 1.5 times the run time (doc/ci_time.rst).
+# a 1 ns step brings it within 0.07 mV for 1.5 times the run time (doc/ci_time.rst). At this
+# step and reltol 1e-4 the seven windows of sample 1 read 0.06 to 0.15 mV above reltol 1e-5,
+# which took about twice as long.
 STEP = "1n"
 # Rfb (200 kohm) times C1 (20.0 pF), typical at 27 C; 0.7 % apart at 0 C and 70 C
 FEEDBACK_RC = 4.0 * US
@@ -76,8 +85,8 @@ def alter_code(code):
 
 
 def transient(simulator, name, temperature, supply):
-    """Bridge average over the 13-period window of one transient, less the charge that the
-    window leaves on C1. supply is a PWL list for the supply source.
+    """Bridge average over the window of one transient, less the charge that the window
+    leaves on C1. supply is a PWL list for the supply source.
     """
     setup = [f"option temp={temperature:g}", f"alter @vsupply[pwl] = [ {supply} ]", f"save v(outp) v(outm) {' '.join(STATE)}"]
     finish = ["let bridge = v(outp) - v(outm)", "let stored = (v(xdut.intm) - v(xdut.vgp)) - (v(xdut.intp) - v(xdut.vgm))",
@@ -85,7 +94,8 @@ def transient(simulator, name, temperature, supply):
     for line in setup + [f"tran {STEP} {STOP:.6e}"] + finish:
         simulator.command(line)
     table = read_table(simulator.folder / f"{name}.dat", ["bridge", "stored"])
-    return balanced_average(table["scale"], table["bridge"], table["stored"], SETTLE, PERIODS, FEEDBACK_RC)
+    return balanced_average(table["scale"], table["bridge"], table["stored"], SETTLE, PERIODS, FEEDBACK_RC,
+                            stream_period=IDLE_PERIOD)
 
 
 def fingerprint(simulator):

@@ -130,3 +130,97 @@ def test_balanced_average_is_a_plain_float():
     time, wave = pwm(0.5, 30)
     value = balanced_average(time, wave, wave * 0, 0, 13, 4e-6)
     assert type(value) is float and float(repr(value)) == value
+
+
+# idle stream 0101... at 20.48 MHz, as the trim bench drives it: 1 ns edges, high for half a period
+STREAM_PERIOD = 97.65625e-9
+EDGE = 1e-9
+SWING = 0.9
+
+
+def idle_stream(stop, offset):
+    """Bridge-like wave: offset plus the stream at +-SWING, sampled on every corner of its edges."""
+    corners = []
+    for cycle in range(int(stop / STREAM_PERIOD) + 1):
+        rise = cycle * STREAM_PERIOD
+        fall = rise + STREAM_PERIOD / 2
+        corners += [(rise, -1), (rise + EDGE, 1), (fall, 1), (fall + EDGE, -1)]
+    corner_time, corner_level = np.array(corners).T
+    time = np.union1d(corner_time, np.linspace(0, stop, 20001))
+    time = time[time <= stop]
+    return time, offset + SWING * np.interp(time, corner_time, corner_level)
+
+
+def filtered_stream(stop, offset, delay, time_constant):
+    """The stream with instant edges, late by delay and through one RC, in its periodic steady state."""
+    time = np.linspace(0, stop, int(stop / 20e-12) + 1)
+    half = STREAM_PERIOD / 2
+    since = (time - delay) % STREAM_PERIOD
+    high = since < half
+    since = np.where(high, since, since - half)
+    level = 1 - 2 * np.exp(-since / time_constant) / (1 + np.exp(-half / time_constant))
+    return time, offset + SWING * np.where(high, level, -level)
+
+
+def test_stream_balanced_short_window_reads_offset():
+    time, bridge = idle_stream(12 * PERIOD, 1.5e-3)
+    still = np.zeros_like(time)
+    for periods in (5, 8):
+        for shift in np.linspace(0, STREAM_PERIOD, 9):
+            start = PERIOD + shift
+            value = balanced_average(time, bridge, still, start, periods, 4e-6, stream_period=STREAM_PERIOD)
+            assert value == pytest.approx(1.5e-3, abs=1e-7)
+
+
+def test_short_window_without_stream_is_refused():
+    time, bridge = idle_stream(12 * PERIOD, 1.5e-3)
+    with pytest.raises(MeasureError):
+        balanced_average(time, bridge, np.zeros_like(time), PERIOD, 8, 4e-6)
+
+
+def test_unbalanced_window_reads_partial_cycle():
+    # 8 periods hold 131.072 stream periods. From a mid-rise the extra 0.072 of a cycle is
+    # high but for half the edge: 6.78125 ns at SWING over 12.8 us, +0.4768 mV.
+    time, bridge = idle_stream(12 * PERIOD, 1.5e-3)
+    bias = SWING * 6.78125e-9 / (8 * PERIOD)
+    cycle = 10 * STREAM_PERIOD
+    from_rise = period_average(time, bridge, cycle + EDGE / 2, 8, multiple=1)
+    from_fall = period_average(time, bridge, cycle + STREAM_PERIOD / 2 + EDGE / 2, 8, multiple=1)
+    assert from_rise - 1.5e-3 == pytest.approx(bias, rel=1e-6)
+    assert from_fall - 1.5e-3 == pytest.approx(-bias, rel=1e-6)
+    centred = cycle + EDGE / 2 - 0.036 * STREAM_PERIOD
+    assert period_average(time, bridge, centred, 8, multiple=1) == pytest.approx(1.5e-3, abs=1e-9)
+
+
+def test_stream_balance_holds_whatever_the_path_delay():
+    # A window centred on the source's edge is off once the input current lags it; the pair is not.
+    time, bridge = filtered_stream(10 * PERIOD, -2e-3, 3e-9, 2e-9)
+    still = np.zeros_like(time)
+    centred = 20 * STREAM_PERIOD - 0.036 * STREAM_PERIOD
+    assert abs(period_average(time, bridge, centred, 8, multiple=1) + 2e-3) > 1e-4
+    for start in (centred, centred + 0.3 * STREAM_PERIOD):
+        value = balanced_average(time, bridge, still, start, 8, 4e-6, stream_period=STREAM_PERIOD)
+        assert value == pytest.approx(-2e-3, abs=1e-6)
+
+
+def test_stream_balanced_window_takes_off_stored_charge():
+    time, stream = idle_stream(14 * PERIOD, 0.0)
+    state = 0.02 * np.sin(2 * np.pi * time / (37 * PERIOD))
+    bridge = 1e-3 + stream + 4e-6 * np.gradient(state, time)
+    value = balanced_average(time, bridge, state, 3 * PERIOD, 8, 4e-6, stream_period=STREAM_PERIOD)
+    assert value == pytest.approx(1e-3, abs=2e-6)
+    plain = balanced_average(time, bridge - stream, state * 0, 3 * PERIOD, 8, 4e-6, stream_period=STREAM_PERIOD)
+    assert abs(plain - 1e-3) > 1e-4
+
+
+def test_stream_balance_needs_the_later_window():
+    time, bridge = idle_stream(8 * PERIOD + 20e-9, 1.5e-3)
+    with pytest.raises(MeasureError):
+        balanced_average(time, bridge, np.zeros_like(time), 0, 8, 4e-6, stream_period=STREAM_PERIOD)
+
+
+@pytest.mark.parametrize("stream_period", [0.0, -STREAM_PERIOD, np.nan, np.inf, 2 * PERIOD])
+def test_stream_balance_rejects_garbled_period(stream_period):
+    time, bridge = idle_stream(12 * PERIOD, 1.5e-3)
+    with pytest.raises(MeasureError):
+        balanced_average(time, bridge, np.zeros_like(time), PERIOD, 8, 4e-6, stream_period=stream_period)
