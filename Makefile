@@ -26,8 +26,22 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its verdict, and fail if any fails
+# The drawn integrator's configuration runs beside the whole macro's, whose last runs leave
+# cores idle; its output follows once both have ended.
 signoff: streams merged
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

@@ -28,11 +28,13 @@ TRIM_SUPPLY, TRIM_TEMP = 1.2, 27.0
 HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 
 # Windows take off the charge that they leave on C1 (dabtrim.measure.balanced_average),
-# which leaves a window from the settled start within 0.1 mV of later ones from 5 us on
-# (doc/ci_time.rst). The correction reads C1's voltage at the window's ends, so they must
-# stay clear of the bridge edges (0.03 and 0.53 of a carrier period here): ends within 50 ns
-# of an edge read up to 0.6 mV off at 5 periods. From 5 us the ends sit at 0.125.
-SETTLE = 5 * US
+# so a window from the settled start reads as later ones do after a short settling. On
+# sample 1 at tt, 5-period windows from 3.4 us read within 0.06 mV of the 13-period window
+# from 5 us in all seven runs, at reltol 1e-4 and 1e-5 (doc/ci_time.rst). The correction
+# reads C1's voltage at the window's ends, so they must stay clear of the bridge edges (0.03
+# and 0.53 of a carrier period here): ends within 50 ns of an edge read up to 0.6 mV off.
+# From 3.4 us the ends sit at 0.125.
+SETTLE = 3.4 * US
 # Each window is read twice, half a stream period apart, so the idle stream's partial cycle
 # at its ends is balanced and the window need not hold 13 periods. On sample 1 (seed 1) at tt,
 # every window read within 0.05 mV of its 13-period reading at 5 periods, against 0.10 mV at
