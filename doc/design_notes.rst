@@ -270,10 +270,28 @@ Simulator tolerance of the trim windows
    and a 1 ns one did (+0.39 mV), as did trtol 20 or 7 (+0.50, +0.48 mV), each
    for about 1.5 times the run time, so the error comes from fast events of
    a few nanoseconds that the loose truncation-error control steps over. The
-   trim bench runs at a 1 ns step. In a mismatch sample its windows at 27 C
-   agree with reltol 1e-5 within 0.17 mV, but the holds at 1.1 V part by 0.30
-   and 0.47 mV, and a longer hold showed that they are settled. reltol 1e-5
-   would double the trim bench's time again, so the item stays open.
+   trim bench runs at a 1 ns step. On the design before the shields and the
+   sense delay, the holds of one mismatch sample at 1.1 V parted from reltol
+   1e-5 by 0.30 and 0.47 mV. On the present design every window of that
+   sample agrees with 1e-5 within 0.16 mV, at 13 periods and at 5.
+
+Short trim windows
+   With the C1 term taken off, a window reads the mean input current, so the
+   idle stream's partial cycle at each end stays in it. One carrier period
+   holds 16.384 stream periods, so an 8-period window could read up to
+   0.49 mV off and a 5-period one 0.85 mV, depending on where it starts. A
+   single window centred on a stream edge is not enough, because the input
+   current lags the DIN pin by 3 to 4 ns through the DAC and Rin, and that
+   lag moves with supply and temperature. Each window is therefore read
+   twice, half a stream period apart, and the two readings averaged: the
+   partial cycles of the pair are high for as long as they are low, at any
+   lag. The correction also reads the voltage on C1 at the window's ends, so
+   an end within 50 ns of a bridge edge, while the virtual grounds still
+   step, read up to 0.6 mV off. The windows therefore end a tenth of a
+   carrier period after the bridge's edges. With both in place, 5-period
+   windows from 3.4 us read within 0.06 mV of the 13-period windows from
+   5 us on one sample, and a window costs 11.6 us of simulation instead of
+   26 us (doc/ci_time.rst).
 
 Virtual-ground error charge on the drawn integrator
    On the extracted integrator the bridge-edge charge reads 4.48 fC at tt
@@ -314,3 +332,27 @@ False operating point of the common-mode stability bench
    2026-12-22 at 21:27. The bench now starts from a nodeset at the
    virtual-ground level, as the noise benches do, and reads 64.2 to 76.1
    degrees over the corners.
+
+False operating point of the differential stability bench
+   At the ss_bcs_cold crossing the ota1_loop bench found an operating point
+   with the virtual grounds at tens of kilovolts, so ota1_stability gave no
+   figure there. The nodeset that mended ota1_cm, on the virtual grounds and
+   the outputs, moved the false solution to three of the four locked corners
+   instead. With the bench servo's integrator node held at zero as well, the
+   operating point holds at the four corners and the three crossings (84.6
+   to 92.5 degrees).
+
+Fingers of the extracted integrator
+   Magic extracts each gate finger as a transistor of its own, so the drawn
+   integrator had 222 transistors where the schematic has 82, and every
+   whole-macro run paid for them. The netlist that those runs simulate is
+   now Magic's extraction with the fingers merged back (dabtrim.merge): w
+   summed, ng counted, and junction areas and perimeters summed on the nets
+   they sit on, with every capacitor kept. The kit's model divides the outer
+   fringe capacitance by ng, so a merged device carries one finger's fringe
+   where Magic's separate fingers carried one each, about 98 fF less over the
+   integrator, as the kit models a drawn multi-finger device. The dc bench at
+   tt ran 1.45 times as fast, gain_error moved from 1.233 % to 1.275 % and the
+   overshoot from 10.97 % to 10.75 %, and vg_bridge_charge read 0.96 fC
+   against 1.01 fC.
+
