@@ -73,5 +73,5 @@ clean:
 # shortest benches at the crossing corners, outside CI; writes doc/crossings.rst
 .PHONY: crossings
 crossings: deps streams merged
-	$(PYTHON) -m dabtrim.crossings run benches/crossings.toml build/crossings --signoff $(SIGNOFF) --jobs 2
+	$(PYTHON) -m dabtrim.crossings run benches/crossings.toml build/crossings --signoff $(SIGNOFF) --jobs 3
 	$(PYTHON) -m dabtrim.crossings doc build/crossings/results.json doc/crossings.rst
