@@ -53,10 +53,12 @@ xczp intp vg2 cap_cmim w=57.675u l=57.675u
 xczm intm vg2 cap_cmim w=57.675u l=57.675u
 
 * DC servo, crossover 0.3 Hz, zero 0.05 Hz
-* Proportional plus integral, because the integrator already gives -90 degrees.
+* Proportional plus integral, because the integrator already gives -90 degrees. The
+* integral's DC gain is held at 2400 (1 Gohm across 1 F, a pole far below any run), because
+* at 2.4e6 the operating point's Newton steps ran into nan at slow_cold and at two crossings.
 bsi 0 sint i=2.36e-6*(v(intp)-v(intm))
 csi sint 0 1
-rsi sint 0 1e12
+rsi sint 0 1e9
 bservo servo 0 v=v(sint)+7.5e-6*(v(intp)-v(intm))
 
 * assistants alone, static, outputs held at VDD/2
@@ -186,10 +188,14 @@ meas tran intm_max max v(intm) from=2u to=5.2u
 meas tran intm_min min v(intm) from=2u to=5.2u
 meas tran vgp_max max v(vgp) from=2u to=5.2u
 meas tran vgp_min min v(vgp) from=2u to=5.2u
+meas tran vgm_max max v(vgm) from=2u to=5.2u
+meas tran vgm_min min v(vgm) from=2u to=5.2u
 meas tran idd avg i(vdd) from=2u to=5.2u
 meas tran iref avg i(vref) from=2u to=5.2u
 let top = max(intp_max, intm_max)
 let bottom = min(intp_min, intm_min)
+let vg_top = max(vgp_max, vgm_max)
+let vg_bottom = min(vgp_min, vgm_min)
 let int_headroom_mv = 1e3*min(vddc-top, bottom)
 let vgdiff = v(vgp) - v(vgm)
 let din = v(din)
@@ -227,8 +233,12 @@ echo "op_int_cm = $&op_int_cm"
 echo "op_int_diff_mv = $&op_int_diff_mv"
 echo "op_servo = $&op_servo"
 echo "int_headroom_mv = $&int_headroom_mv"
+* a false operating point shows at the virtual grounds, the servo or the supply current
 if (top > vddc-0.1) or (bottom < 0.1)
   echo "error: an OTA1 output is railed, no figures"
+else
+if (vg_top > vddc-0.1) or (vg_bottom < 0.1) or (abs(op_servo) > 0.1) or (supply_ua < 10) or (supply_ua > 1000)
+  echo "error: the virtual grounds, the servo or the supply current are off their operating point, no figures"
 else
   echo "supply_ua = $&supply_ua"
   echo "bias_in_ua = $&bias_in_ua"
@@ -244,6 +254,7 @@ else
   echo "vg_ripple_mv = $&vg_ripple_mv"
   echo "ota1_dc_gain_db = $ota1_dc_gain_db"
   echo "ota1_ugf_mhz = $ota1_ugf_mhz"
+end
 end
 .endc
 .end

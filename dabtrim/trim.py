@@ -44,7 +44,7 @@ WINDOW = PERIODS * 1.6 * US
 STOP = SETTLE + WINDOW + IDLE_PERIOD / 2 + 0.2 * US
 # At the other benches' 5 ns step a window at tt read 0.4 mV above a run at reltol 1e-6, and
 # a 1 ns step brings it within 0.07 mV for 1.5 times the run time (doc/ci_time.rst). At this
-# step and reltol 1e-4 the seven windows of sample 1 read 0.06 to 0.15 mV above reltol 1e-5,
+# step and reltol 1e-4 the seven windows of sample 1 read 0.06 to 0.16 mV above reltol 1e-5,
 # which took about twice as long.
 STEP = "1n"
 # Rfb (200 kohm) times C1 (20.0 pF), typical at 27 C; 0.7 % apart at 0 C and 70 C

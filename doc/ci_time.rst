@@ -2,21 +2,28 @@ CI time
 =======
 
 CI runs ``make test``: the unit tests, the integrator layout from its script,
-and then ``signoff run`` on each configuration in ``signoff/`` with one
-ngspice thread a run on all cores. ``signoff/integrator.toml`` (DRC, LVS, the
-noise of the drawn integrator and its layout fault) takes a few minutes.
-Almost all of the time goes into the whole-macro transients of
+its extraction with the fingers merged back, and then ``signoff run`` on both
+configurations in ``signoff/`` with one ngspice thread a run on all cores.
+``signoff/integrator.toml`` (DRC, LVS, the noise of the drawn integrator and
+its layout fault) runs beside ``signoff/dabtrim.toml``, whose last runs leave
+cores idle. Almost all of the time goes into the whole-macro transients of
 ``signoff/dabtrim.toml``, so their simulation rate sets the budget.
 
 Simulation rate
 ---------------
 
-The rate is microseconds of whole-macro simulation per CPU minute at tt. It
-fell when the extracted integrator joined every whole-macro bench: the dc
-bench at tt took 299 s against 209 s on the schematic without wire loads,
-with two other simulations beside it, and the 8-sample trim run of
-2026-12-22 at 14:26 (40 processes on 8 cores) gave about 6.8 us a CPU minute
-against 13 us on the schematic in the CI run of 2026-12-22 at 11:28.
+The rate is microseconds of whole-macro simulation per CPU minute at tt, at
+the benches' settings (reltol 1e-4, 5 ns step limit, trtol 50). Eight 10 us
+runs of the dc deck from its settled start, started together on the eight
+cores on 2026-12-23 at 05:14, took 75 to 81 s each on Magic's extraction of
+the integrator (7.6 us a CPU minute). Each gate finger of that extraction
+was a transistor of its own, 222 where the schematic has 82. Merged back
+into one device each (``dabtrim.merge``, design notes), one such run took
+62 to 70 s against 77 to 87 s, four of each in turn with the machine loaded
+by about eight other simulations, and the whole dc bench at tt took 337 s
+against 487 s side by side. The trim windows run at a 1 ns step: a trim
+sample of seven 13.25 us windows took 2153 CPU-seconds on Magic's
+extraction, 2.6 us a CPU minute.
 
 Options tried on the dc bench at tt with the extracted integrator, each
 against the bench as it runs (sparse solver, 5 ns step limit: 402 s,
@@ -55,16 +62,16 @@ The charge balance at the virtual grounds holds over any window of length T::
 where s is the differential voltage across C1 and Rfb C1 is 4.0 us (200 kohm
 and 20.0 pF at tt and 27 C, 0.7 % apart at 0 C and 70 C, 19 % apart at the
 resistor and capacitor corners). The trim bench takes the second term off
-each 13-period window (``dabtrim.measure.balanced_average``). On one 60 us
-run at tt, code 32 and no mismatch on the extracted integrator, sliding
-windows from 2 us on scattered by 0.60 mV (standard deviation) as plain
-averages and by 0.03 mV with the correction, which also needs no settling
-beyond 5 us. A fitted time constant of 4.1 us gave the least scatter.
+each window (``dabtrim.measure.balanced_average``). On one 60 us run at tt,
+code 32 and no mismatch, sliding 13-period windows from 2 us on scattered by
+0.60 mV (standard deviation) as plain averages and by 0.03 mV with the
+correction.
 
-With the scatter gone, the simulator's own error shows. The same 26 us run,
-read in the corrected window from 5.2 us, at other settings (runs of
-2026-12-22 between 19:14 and 20:20, five to eight simulations at once, so
-the times compare only roughly):
+With the scatter gone, the simulator's own error shows. One 26 us run at tt,
+read in the corrected 13-period window from 5.2 us, at other settings (runs of
+2026-12-22 between 19:14 and 20:20 on the design before the integrator's
+shields, five to eight simulations at once, so the times compare only
+roughly):
 
 .. list-table::
    :header-rows: 1
@@ -122,70 +129,84 @@ the times compare only roughly):
      - +0.539 mV
      - 339 s
 
-The three runs with two times ran side by side, so a 1 ns step or trtol 20
-costs 1.5 times the run time of the other benches' setting. KLU stopped on a
-singular matrix at the operating point of a mismatch sample and is not used.
-The trim bench runs at a 1 ns step.
+A 1 ns step or trtol 20 brings the window near reltol 1e-5, and the trim
+bench runs at a 1 ns step. KLU stopped on a singular matrix at the operating
+point of a mismatch sample and is not used.
 
-One mismatch sample (sample 1, seed 1) in the trim bench at a 1 ns step with
-reltol 1e-4 and 1e-5, and at the 5 ns step of the other benches (runs of
-2026-12-22 from 19:57 on commit "Trim windows take off the charge left on C1",
-whose code step still ran inside one transient, and from 20:32 on commit
-"Trim runs are named by their own tuple"):
+Short windows
+~~~~~~~~~~~~~
+
+Once the C1 term is off, a window reads the mean input current, and the idle
+stream's partial cycle at its ends stays in it (up to 0.49 mV at 8 periods
+and 0.85 mV at 5). Each window is therefore read twice, half a stream period
+apart, and the pair averaged, so its partial cycles are high for as long as
+they are low. Sample 1 (seed 1) at tt, run on 2026-12-23 on Magic's
+extraction with its seven 26 us transients kept, gave the worst difference
+from the 13-period window from 5 us, over the seven windows, of 0.100 mV at
+4 periods, 0.050 mV at 5, 0.108 mV at 6 and 0.080 mV at 8, each read from
+5 us. Every variant chose code 32, and the fingerprints agreed in every
+process. The bench reads 5 periods from 3.4 us, which ends each window a
+tenth of a carrier period after the bridge's rising edges (windows whose
+ends fall within 50 ns of a bridge edge read up to 0.6 mV off, because the
+correction reads C1 while the virtual grounds step), and a window now stops
+at 11.6 us.
+
+The same sample at reltol 1e-4 and 1e-5, both at a 1 ns step, read from the
+same transients (mV):
 
 .. list-table::
    :header-rows: 1
 
    * - Window
-     - 1e-4, 5 ns
-     - 1e-4, 1 ns
-     - 1e-5, 1 ns
-     - 1 ns apart
+     - 13 periods from 5 us, 1e-4
+     - 5 periods from 3.4 us, 1e-4
+     - 5 periods from 3.4 us, 1e-5
+     - 1e-4 less 1e-5
    * - code 16, 27 C, 1.2 V
-     - -18.530 mV
-     - -18.714 mV
-     - -18.884 mV
-     - 0.170 mV
+     - -20.042
+     - -20.042
+     - -20.146
+     - +0.104
    * - code 48, 27 C, 1.2 V
-     - +21.375 mV
-     - +21.251 mV
-     - +21.084 mV
-     - 0.167 mV
-   * - code 31, 27 C, 1.2 V
-     - +0.193 mV
-     - +0.018 mV
-     - -0.117 mV
-     - 0.135 mV
-   * - code 31, 0 C, 1.1 V
-     - +0.548 mV
-     - +0.370 mV
-     - +0.072 mV
-     - 0.298 mV
-   * - code 31, 0 C, 1.32 V
-     - -0.208 mV
-     - -0.159 mV
-     - -0.059 mV
-     - 0.100 mV
-   * - code 31, 70 C, 1.1 V
-     - +0.366 mV
-     - +0.401 mV
-     - -0.068 mV
-     - 0.469 mV
-   * - code 31, 70 C, 1.32 V
-     - +0.159 mV
-     - +0.191 mV
-     - -0.074 mV
-     - 0.265 mV
+     - +19.796
+     - +19.829
+     - +19.765
+     - +0.064
+   * - code 32, 27 C, 1.2 V
+     - -0.146
+     - -0.146
+     - -0.230
+     - +0.084
+   * - code 32, 0 C, 1.1 V
+     - +0.168
+     - +0.154
+     - +0.020
+     - +0.134
+   * - code 32, 0 C, 1.32 V
+     - -0.224
+     - -0.238
+     - -0.375
+     - +0.136
+   * - code 32, 70 C, 1.1 V
+     - -0.185
+     - -0.176
+     - -0.318
+     - +0.141
+   * - code 32, 70 C, 1.32 V
+     - -0.515
+     - -0.463
+     - -0.623
+     - +0.160
 
-All three chose code 31, and each trimmed window read within 0.03 mV of the
-offset that its two code windows predict. At a 1 ns step the windows at 27 C
-agree with reltol 1e-5 within 0.2 mV, where the 5 ns step parts by 0.29 to
-0.35 mV, but three holds do not: at 1.1 V the two tolerances part by 0.30
-and 0.47 mV. Settling is not the cause. The 70 C, 1.1 V hold run on to 50 us
-at reltol 1e-4 read +0.41 mV in its first windows and +0.29 to +0.36 mV from
-18 us on. A bench at reltol 1e-5 would take about twice the trim bench's
-time again, which CI does not have, so the bench runs at reltol 1e-4 with a
-1 ns step and the item stays open in signoff/pending (trim_window_convergence).
+Every window agrees with reltol 1e-5 within 0.16 mV, inside the 0.2 mV that
+the bench needs. On the design before the shields and the sense delay, two
+holds of this sample at 1.1 V had parted by 0.30 and 0.47 mV. A 26 us window
+took about 540 s at reltol 1e-4 and 1110 to 1230 s at 1e-5. reltol 3e-5 on
+the four holds took 418 to 504 s against 307 s at 1e-4 for a 13.25 us window
+and brought them within 0.084 mV of 1e-5, which the budget does not need.
+These comparisons ran on Magic's extraction. The merged netlist that CI
+simulates draws its mismatch differently, so its samples are not the same
+draws.
 
 Tone frequency
 --------------
@@ -198,6 +219,18 @@ started 30 us in. Read from 15, 20, 25 and 30 us in the tone runs of the
 clean-clone CI run of 2026-12-22 at 15:31, the amplitude error moved by 0.07
 to 0.13% at each corner, against limits of 3 and 5%, so the window now starts
 20 us in and the run takes 181 us.
+
+The tone runs at reltol 1e-3, set in its own deck. Against reltol 1e-4 on the
+same netlist (Magic's extraction, 2026-12-23), the amplitude error read
+0.880 % against 0.912 % at tt, and 1.320, 1.331 and 0.653 % at slow_cold,
+slow_hot and fast_cold against 1.32, 1.28 and 0.66 % in the clean-clone CI
+run of 2026-12-22 at 21:27, so it moved by about 0.05 % at most against limits of
+3 and 5 %. The run at tt took 17 minutes against 29 minutes at 1e-4, side
+by side. The power bench was tried at reltol 1e-3 too and is not run so: at
+fast_cold and slow_hot on the merged integrator it took 0.4 of the time and
+moved efficiency by only 0.1 %, but the peak switch voltage read 5 and 9 mV
+lower and the VDDP excursion 3.6 and 3.2 % against 4.1 and 4.7 %, so the
+looser tolerance steps over the rail ringing that those rows judge.
 
 Runs
 ----

@@ -356,3 +356,20 @@ Fingers of the extracted integrator
    overshoot from 10.97 % to 10.75 %, and vg_bridge_charge read 0.96 fC
    against 1.01 fC.
 
+No operating point in the integrator bench
+   On the merged integrator the integrator bench found no operating point at
+   slow_cold in the clean-clone CI run of 2026-12-23 at 07:04: Newton's
+   steps, gmin stepping and source stepping all ran into nan, so
+   vg_bridge_charge gave no figure there. The same bench had failed at the
+   ss_bcs_cold crossing before, and a nodeset near the operating point moved
+   the failure to ff_low_hot. The bench servo's integral had a DC gain of
+   2.4e6 (1 Tohm across 1 F), which made the operating point's loop far
+   stiffer than it needs to be. With 1 Gohm the DC gain is 2400, which still
+   holds OTA1's outputs within microvolts of each other, and the pole stays
+   far below anything that a 9 us run sees. The operating point then holds
+   at the four corners and the three crossings, and the figures at tt did not
+   move (0.957 against 0.958 fC). The bench's guard now also fails it when the
+   virtual grounds leave the rails' inner 0.1 V, the servo output passes
+   0.1 V or the supply current leaves 10 to 1000 uA, so a false operating
+   point gives no figure.
+

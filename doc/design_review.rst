@@ -197,13 +197,13 @@ and CI record. Its findings and what became of them:
    * - D9
      - Sub-mV trim averages moved with the simulator's tolerances.
      - high
-     - Partly closed. The windows scattered because each left a different
-       charge on C1; the bench takes that charge off (Rfb C1 = 4.0 us),
-       which cut the scatter of sliding windows from 0.60 to 0.03 mV and the
-       settling from 12 to 5 us. With the scatter gone, a window at tt read
-       +0.85 mV at the 5 ns step against +0.45 mV at reltol 1e-6, and +0.39
-       mV at a 1 ns step, which the trim bench now takes. In sample 1 the
-       windows at 27 C agree with reltol 1e-5 within 0.17 mV, but the holds
-       at 1.1 V part by 0.30 and 0.47 mV.
-     - trim bench; the comparison in doc/ci_time.rst; pending item
-       trim_window_convergence
+     - The windows scattered because each left a different charge on C1.
+       The bench takes that charge off (Rfb C1 = 4.0 us), which cut the
+       scatter of sliding windows from 0.60 to 0.03 mV. With the scatter
+       gone, a window at tt read +0.85 mV at the 5 ns step against +0.45 mV
+       at reltol 1e-6, and +0.39 mV at a 1 ns step, which the trim bench
+       takes. Each window is now read as a pair half a stream period apart,
+       which balances the stream's partial cycles, so it can be 5 carrier
+       periods long. In sample 1 on the present design every window agrees
+       with reltol 1e-5 within 0.16 mV.
+     - trim bench; the comparison in doc/ci_time.rst

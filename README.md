@@ -10,8 +10,10 @@ and a 6-bit R-2R DAC trims the output offset at the first virtual grounds.
 Every analog block is hand-written SPICE on the PDK's sg13_lv devices, rppd
 resistors and cap_cmim capacitors. The first integrator (OTA1, the current
 assistants, the input DAC, Rin, Rfb and C1) is drawn by `layout/integrator.py`
-and every whole-macro bench simulates its extracted netlist; the other blocks
-are simulated from their schematics with estimated wire loads.
+and every whole-macro bench simulates its extracted netlist, Magic's extraction
+with each device's gate fingers merged back into one transistor
+(`python3 -m dabtrim.merge`, run by `make merged`); the other blocks are
+simulated from their schematics with estimated wire loads.
 
 ![Drawn first integrator](doc/integrator_layout.png)
 
@@ -107,7 +109,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | cells/ | one block a file; `dabtrim.spice` is the top level, the six leaves are listed in `signoff/dabtrim.toml` |
 | layout/ | the gdstk script that draws the first integrator from the kit's PCells, and its picture |
 | benches/ | ngspice decks, one for each row, and the block benches used while designing |
-| dabtrim/ | Python: delta-sigma streams, period averages, edge counts, Fourier amplitude, phase margin, noise referral and the trim search |
+| dabtrim/ | Python: delta-sigma streams, period averages, edge counts, Fourier amplitude, phase margin, noise referral, the trim search and the merge of the extracted integrator's fingers |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | design review, design notes, crossings and CI time |
@@ -136,7 +138,9 @@ fullscale feed every supply, ground, reference and output pin through 0.1 ohm
 and 1 nH (`benches/packaged_loop.inc`), against on-chip decoupling damped by
 series rppd on VDDA, VDDP and VREF. The pins made those runs 1.6 to 1.9 times
 as long, so dc, idle, tone and trim keep 0.1 ohm pins without the 1 nH
-(`benches/full_loop.inc`).
+(`benches/full_loop.inc`). The tone runs at reltol 1e-3, which moved its
+amplitude error by about 0.05 % at most against 1e-4; every other whole-macro
+bench runs at 1e-4.
 
 The dc, idle, power, fullscale and tone benches run their decks through
 `python3 -m dabtrim.run`, a signoff command bench that builds the netlist from
@@ -159,9 +163,11 @@ a bit while that count is at most +4. The chosen code is then measured at 27 C
 and 1.2 V and held at 0 and 70 C, 1.1 and 1.32 V. Every window runs in a
 process forked from the loaded circuit, each process prints the mismatch of
 two master-bias devices, and the bench fails unless all seven agree. Each
-13-period window starts 5 us after its operating point, takes off the charge
-that it leaves on C1, and runs at a 1 ns step (doc/ci_time.rst); each hold
-ramps its supply from 1.2 V.
+window covers 5 carrier periods from 3.4 us after its operating point, takes
+off the charge that it leaves on C1, and is read twice, half a stream period
+apart, so the idle stream's partial cycles at its ends balance. It runs at a
+1 ns step, at which every window of one sample agreed with reltol 1e-5 within
+0.16 mV (doc/ci_time.rst). Each hold ramps its supply from 1.2 V.
 
 ## Open items
 
