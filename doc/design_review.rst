@@ -207,3 +207,57 @@ and CI record. Its findings and what became of them:
        periods long. In sample 1 on the present design every window agrees
        with reltol 1e-5 within 0.16 mV.
      - trim bench; the comparison in doc/ci_time.rst
+
+The review of the drawn-integrator landing read the landed netlists, benches,
+layout script and crossing record, and ran a clean-clone CI and a few
+whole-macro runs at tt. Its findings and what became of them so far:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 35 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - CI took 87 minutes, with about 28 simulations on the eight cores for
+       the first 40 minutes, before the model's benches and the flow are in.
+     - high
+     - Partly done. Whole-macro runs simulate Magic's extraction with its
+       fingers merged back into one device each (``dabtrim.merge``, built by
+       ``make merged`` and given as the integrator's ``extracted`` netlist
+       in signoff/dabtrim.toml only), 1.45 times faster on the dc bench. Trim
+       windows are 5 carrier periods, each read as a pair half a stream
+       period apart. The tone runs at reltol 1e-3. The model's benches and
+       the flow are not built yet, so CI has not been measured with them.
+     - doc/ci_time.rst; ``tests/test_merge.py``
+   * - E2
+     - The bridge's clamps are Schottky diodes, outside the specification's
+       device list.
+     - high
+     - Open.
+     - power and fullscale at every corner
+   * - E3
+     - The integrator bench found a false operating point at the ss_bcs_cold
+       crossing, and its guard read only OTA1's outputs.
+     - medium
+     - The bench servo's integral has a DC gain of 2400 instead of 2.4e6,
+       and the operating point holds at the four corners and the three
+       crossings. The guard also reads the virtual grounds, the servo and the
+       supply current. doc/crossings.rst comes from a run on the merged
+       integrator.
+     - integrator bench at every corner; make crossings
+   * - E4
+     - The VDDP decoupling is 1.17 nF of MIM, most of the macro's area.
+     - medium
+     - Open.
+     - power and fullscale rail excursions; idle
+   * - E5
+     - gain_error is read 10 us after a full-scale density step, while the
+       loop still settles, and against the nominal density.
+     - medium
+     - Open.
+     - dc bench at every corner
+
