@@ -235,13 +235,16 @@ looser tolerance steps over the rail ringing that those rows judge.
 Runs
 ----
 
-Wall time of each run in the clean-clone CI run of 2026-12-22 at 21:27
-(``.ci/run`` with an empty HOME, commit "vg_bridge_charge met on the drawn
-integrator: pending row removed; notes on the sense delay"), taken from the
-times of each run's first and last files. Nothing else ran on the machine.
-signoff started the eight trim samples and the four dc runs first, and each
-trim sample forked up to five processes, so about 28 simulations shared the
-eight cores for the first 40 minutes.
+Wall time of each run in the clean-clone CI run of 2026-12-23 at 08:01
+(``.ci/run`` with an empty HOME, commit "Integrator bench servo with a DC gain
+of 2400, and a guard on the virtual grounds, servo and supply current; trim
+and CI-time docs follow the short windows"), taken from the times of each
+run's first and last files. Nothing else ran on the machine. signoff runs
+eight benches at a time and took the first four trim samples and the four dc
+runs first. Each trim sample forks two and then five processes, so up to 24
+simulations shared the eight cores in the first 25 minutes. The start is the
+minute of the run's first file after signoff began the whole macro's
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -251,55 +254,69 @@ eight cores for the first 40 minutes.
      - slow_cold
      - slow_hot
      - fast_cold
+     - Start
    * - dc (62 us)
-     - 9 min
-     - 11 min
-     - 10 min
-     - 14 min
+     - 13.5 min
+     - 14.4 min
+     - 13.8 min
+     - 13.9 min
+     - 0
    * - power (31 us, 1 nH pins)
-     - 21 min
-     - 22 min
-     - 21 min
-     - 9 min
+     - 11.7 min
+     - 12.0 min
+     - 11.3 min
+     - 6.0 min
+     - 14 to 24
    * - idle (46 us)
-     - 24 min
+     - 12.4 min
      -
      -
      -
+     - 13.5
    * - fullscale (26 us, 1 nH pins, trtol 7)
-     - 6 min
-     - 7 min
-     - 7 min
-     - 7 min
-   * - tone (181 us)
-     - 21 min
-     - 23 min
-     - 22 min
-     - 22 min
+     - 5.4 min
+     - 5.3 min
+     - 5.4 min
+     - 5.5 min
+     - 24 to 26
+   * - tone (181 us, reltol 1e-3)
+     - 10.6 min
+     - 10.8 min
+     - 10.4 min
+     - 10.0 min
+     - 26 to 30
+   * - integrator (9.2 us)
+     - 2.4 min
+     - 3.1 min
+     - 2.3 min
+     - 2.5 min
+     - 30 to 31
 
-The eight trim samples (seven 26 us windows each at a 1 ns step, two and
-then five in forked processes) took 36 to 37 minutes (samples 1 to 4) and 46
-to 49 minutes (samples 5 to 8), past the 25 minutes that a single run may
-take. The block benches, the planted fault and ``signoff/integrator.toml``
-take seconds to a few minutes.
+The eight trim samples (seven 11.6 us windows each at a 1 ns step, two and
+then five in forked processes) took 12.7 to 12.9 minutes (samples 1 to 4,
+from the start) and 11.6 to 12.4 minutes (samples 5 to 8, from minute 13).
+The longest single run was dc at slow_cold, 14.4 minutes, against the 25
+minutes that a run may take. The block benches and the planted start-up fault
+take seconds each. ``signoff/integrator.toml`` ran beside them and was done
+in the first minute.
 
 Wall time
 ---------
 
-The clean-clone CI run of 2026-12-22 at 21:27 took 5303 s (88 minutes) on
-eight cores and exited with SIGNOFF FAIL for dabtrim: the ota1_cm bench found
-a false operating point (virtual grounds at hundreds of volts) at two
-corners once Rin and Rfb became chains of bars, so ota1_cm_stability gave no
-value there. The bench now starts from a nodeset; ``signoff sim`` of ota1_cm
-at the four corners on the next commit read 64.2 to 76.1 degrees, but CI has
-not run again since. signoff/integrator.toml passed. Against the previous
-run (80 minutes with two other simulations beside it) the trim bench now
-costs more, because its windows run at a 1 ns step, and less, because they
-need 5 us of settling instead of 12. CI stays past the 45 minutes that it
-may take, and the budget stays open in signoff/pending (ci_budget). What is
-left to try: fewer devices in the extracted integrator (a copy of its
-netlist with parallel fingers merged ran a 4 us whole-macro transient in
-18.9 s against 28.1 s, and the schematic in 15.4 s), and windows shorter than
-13 carrier periods, which the C1 correction allows once the stream's
-partial cycle at each end is balanced (sliding 8-period pairs scattered by
-0.05 mV on one run).
+The clean-clone CI run of 2026-12-23 at 08:01 took 2412 s (40 minutes) on
+eight cores and exited 0, with SIGNOFF OPEN for dabtrim (only the pending
+rows of the model and the trim engine fail) and SIGNOFF PASS for the drawn
+integrator. The whole macro's configuration took 2395 s of it. The last ten
+minutes ran the four tones and the integrator benches on a half-empty
+machine. signoff started the benches in the order of the first rows that read
+them in the locked file (dc, trim, idle, power, fullscale, noise, then tone),
+not in the order of signoff/dabtrim.toml.
+
+Against the run of 2026-12-22 at 21:27 (88 minutes), the merged integrator,
+the 5-period trim windows from 3.4 us and the tone at reltol 1e-3 brought
+the trim samples from 36 to 49 minutes to 12 to 13, the tones from 21 to 23
+minutes to 10 to 11, and the power runs from 9 to 22 minutes to 6 to 12. A
+first clean-clone run of the same changes at 07:04, before the integrator
+bench's servo was mended, took 2447 s and failed only on that bench's
+operating point at slow_cold (doc/design_notes.rst). The model's benches and
+the trim engine's flow will add to this time when they are built.

@@ -121,12 +121,15 @@ and CI record. Its findings and what became of them:
        function_tt. A trim sample forks its four holds into processes of
        their own once its code is chosen, and each prints the mismatch of
        two master-bias devices, which must agree with the parent's.
-       reltol 1e-3 is not used anywhere. The tone window starts 20 us in
-       (181 us a run), and trim windows start 5 us in with the charge on C1
-       taken off. Not closed: with the extracted integrator in every
-       whole-macro bench and the trim windows at a 1 ns step (D9), CI took
-       88 minutes, with trim samples of up to 49 minutes.
-     - doc/ci_time.rst; pending item ci_budget
+       The tone window starts 20 us in (181 us a run) and the tone runs at
+       reltol 1e-3, which moved its error by about 0.05 % at most. Power
+       stays at 1e-4, because 1e-3 read its rail excursions and switch
+       voltages low. The extracted integrator is simulated with its fingers
+       merged back (1.45 times faster), and trim windows are 5 carrier
+       periods from 3.4 us, each read as a pair half a stream period apart
+       with the charge on C1 taken off. The clean-clone CI run of 2026-12-23
+       at 08:01 took 40 minutes, its longest run 14.4 minutes.
+     - doc/ci_time.rst: rate, each run, CI wall time
    * - D2
      - The power bench measured 7.69 mW, not 8 mW.
      - medium

@@ -31,36 +31,37 @@ simulated from their schematics with estimated wire loads.
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-22 at 21:27 (`.ci/run`,
-commit "vg_bridge_charge met on the drawn integrator: pending row removed;
-notes on the sense delay", 88 minutes on eight cores, see doc/ci_time.rst).
-That run failed on ota1_cm_stability, whose bench found a false operating
-point at two corners; the bench now starts from a nodeset, and its figures
-below come from `signoff sim signoff/dabtrim.toml ota1_cm` at each corner on
-the next commit, outside a CI run. Every whole-macro figure simulates the
-extracted first integrator with the other blocks from their schematics;
-noise and the stability rows run on the schematics of their blocks, and
-noise_drawn on the extracted integrator alone. Stability figures are the
-least margin over the loops of a bench, given as the range over the four
-corners.
+Figures come from the clean-clone CI run of 2026-12-23 at 08:01 (`.ci/run`
+with an empty HOME, commit "Integrator bench servo with a DC gain of 2400, and
+a guard on the virtual grounds, servo and supply current; trim and CI-time
+docs follow the short windows", 40 minutes on eight cores, see
+doc/ci_time.rst). It ended SIGNOFF OPEN for dabtrim, with only the rows of
+the model and the trim engine failing, which are pending, and SIGNOFF PASS for
+the drawn integrator. Every whole-macro figure simulates the extracted first
+integrator, with its fingers merged back, and the other blocks from their
+schematics. The integrator bench simulates the extracted integrator too,
+with OTA1 and the assistants beside it from their schematics. Noise and the
+stability rows run on the schematics of their blocks, and noise_drawn on the
+extracted integrator alone. Stability figures are the least margin over the
+loops of a bench, given as the range over the four corners.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_error (%) | at most 3 | 1.23 | 1.71 | 1.82 | 0.39 | extracted integrator | met |
-| offset_trimmed (mV, 8 samples at tt) | at most 2 | 0.76 worst | | | | extracted integrator | met |
-| offset_untrimmed (mV) | reported | 0.15 to 3.69 | | | | extracted integrator | |
-| idle_current (uA) | at most 500 | 302 | | | | extracted integrator | met |
-| efficiency (%) at 8 mW (load_mw) | at least 75 | 89.4 (8.01) | 89.6 (7.96) | 88.4 (7.92) | 89.4 (8.08) | extracted integrator, 1 nH pins | met |
+| gain_error (%) | at most 3 | 1.27 | 1.73 | 1.80 | 0.39 | extracted integrator | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.16 worst | | | | extracted integrator | met |
+| offset_untrimmed (mV) | reported | 0.01 to 1.85 | | | | extracted integrator | |
+| idle_current (uA) | at most 500 | 301 | | | | extracted integrator | met |
+| efficiency (%) at 8 mW (load_mw) | at least 75 | 89.3 (8.00) | 89.6 (7.95) | 88.4 (7.92) | 89.4 (8.07) | extracted integrator, 1 nH pins | met |
 | one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | extracted integrator, 1 nH pins | met |
-| switch_voltage, power / fullscale (V) | at most 1.8 | 1.56 / 1.55 | 1.49 / 1.48 | 1.42 / 1.42 | 1.69 / 1.69 | extracted integrator, 1 nH pins | met |
-| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.91 | | | | extracted integrator | met |
-| function, 6.25 kHz tone error (%) | at most 5 | 0.91 | 1.32 | 1.28 | 0.66 | extracted integrator | met |
-| dc_overshoot (%) | at most 25 | 11.0 | 12.7 | 11.9 | 14.0 | extracted integrator | met |
-| vg_bridge_charge (fC) | at most 3 | 1.01 | 1.29 | 0.57 | 1.15 | extracted integrator | met |
+| switch_voltage, power / fullscale (V) | at most 1.8 | 1.56 / 1.55 | 1.50 / 1.48 | 1.43 / 1.42 | 1.69 / 1.69 | extracted integrator, 1 nH pins | met |
+| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.85 | | | | extracted integrator | met |
+| function, 6.25 kHz tone error (%) | at most 5 | 0.85 | 1.30 | 1.28 | 0.66 | extracted integrator | met |
+| dc_overshoot (%) | at most 25 | 10.8 | 11.9 | 11.9 | 14.8 | extracted integrator | met |
+| vg_bridge_charge (fC) | at most 3 | 0.96 | 1.33 | 0.53 | 1.07 | extracted integrator | met |
 | noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | schematic | met |
 | noise_drawn (uVrms, integrator alone) | at most 60 | 26.1 | 25.8 | 29.8 | 23.4 | extracted integrator | met |
 | ota1_stability (deg) | at least 45 | 86.2 to 90.8 | | | | schematic | met |
-| ota1_cm_stability (deg) | at least 45 | 64.2 to 76.1 | | | | schematic, outside CI (see above) | met |
+| ota1_cm_stability (deg) | at least 45 | 64.2 to 76.3 | | | | schematic | met |
 | ota2_stability (deg) | at least 45 | 91.9 to 92.5 | | | | schematic | met |
 | ota2_cm_stability (deg) | at least 45 | 67.5 to 82.7 | | | | schematic | met |
 | bias_stability (deg) | at least 45 | 61.1 to 74.9 | | | | schematic | met |
@@ -70,10 +71,11 @@ corners.
 
 noise_drawn is from `signoff run signoff/integrator.toml` of the same run,
 which also holds the drawn integrator to zero DRC errors and an LVS match and
-catches the planted layout fault. The trimmed offsets sit within 0.8 mV of
-zero in every sample over supply and temperature; the worst is sample 3 at
-0 C and 1.1 V. The trim windows at 1.1 V still move by up to 0.5 mV between
-reltol 1e-4 and 1e-5 (doc/ci_time.rst). vg_bridge_charge is the
+catches the planted layout fault. Each trim sample chose a code from 31 to
+34, and the trimmed offsets sit within 1.16 mV of zero in every sample over
+supply and temperature; the worst is sample 4 at 0 C and 1.1 V. The merged
+integrator draws its mismatch differently from Magic's extraction, so these
+samples are other draws than those of earlier runs. vg_bridge_charge is the
 virtual-ground error charge per bridge edge of the first integrator; the
 sense delay that brings it under 3 fC on the drawn integrator is in
 doc/design_notes.rst. The crossing corners are in doc/crossings.rst.
@@ -173,7 +175,4 @@ apart, so the idle stream's partial cycles at its ends balance. It runs at a
 
 `signoff/pending` lists every row that is not met yet and every part that is
 not built yet: the real-number model, the trim engine, the tester procedure,
-the datasheet and two planted faults. It also holds the trim bench's window
-accuracy at the 1.1 V holds, the CI time (88 minutes against the 45 that CI
-may take, with trim samples of 36 to 49 minutes against 25 for a single run)
-and the crossing run that doc/crossings.rst still shows for the noise bench.
+the datasheet and two planted faults.
