@@ -94,11 +94,12 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make tone` | installs the Python packages, writes the streams, draws the integrator and runs the main job, the 6.25 kHz tone through the whole macro at the typical corner, printing `amplitude_error_pct` |
-| `make test` | installs the Python packages, runs the unit tests of the measurement code, draws the integrator and then runs `signoff run` on every configuration in `signoff/` (`integrator.toml`: DRC, LVS, noise and the layout fault of the drawn integrator; `dabtrim.toml`: every row over every corner, sample and planted fault) |
+| `make tone` | installs the Python packages, writes the streams, draws and extracts the integrator and runs the main job, the 6.25 kHz tone through the whole macro at the typical corner, printing `amplitude_error_pct` |
+| `make test` | installs the Python packages, runs the unit tests of the measurement code, draws and extracts the integrator and then runs `signoff run` on every configuration in `signoff/`, the two side by side (`integrator.toml`: DRC, LVS, noise and the layout fault of the drawn integrator; `dabtrim.toml`: every row over every corner, sample and planted fault) |
 
 `make bench BENCH=dc CORNER=slow_hot` runs one bench at one corner while
-designing. `make layout` writes `build/gds/integrator.gds`, `make crossings`
+designing. `make layout` writes `build/gds/integrator.gds`, `make merged` the
+netlist with its fingers merged back, `make crossings`
 runs the block benches, power and fullscale at the crossing corners into
 `doc/crossings.rst`, and `make split-rail` runs the split-rail offset study.
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
