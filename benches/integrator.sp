@@ -55,7 +55,7 @@ xczm intm vg2 cap_cmim w=57.675u l=57.675u
 * DC servo, crossover 0.3 Hz, zero 0.05 Hz
 * Proportional plus integral, because the integrator already gives -90 degrees. The
 * integral's DC gain is held at 2400 (1 Gohm across 1 F, a pole far below any run), because
-* at 2.4e6 the operating point's Newton steps ran into nan at slow_cold and at two crossings.
+* at 2.4e6 the operating point's Newton steps ran into nan at slow_cold and at ss_bcs_cold.
 bsi 0 sint i=2.36e-6*(v(intp)-v(intm))
 csi sint 0 1
 rsi sint 0 1e9

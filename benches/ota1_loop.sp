@@ -24,9 +24,9 @@ bom oms 0 v={vdd/2-vref/2}-v(servo)/2
 rom oms outm 2
 
 * The operating point found a false solution with the virtual grounds tens of kilovolts away
-* at the ss_bcs_cold crossing. A nodeset on the virtual grounds and outputs alone moved the
-* false solution to three other corners; with the servo held at zero too it holds at the four
-* corners and the three crossings.
+* at the ss_bcs_cold crossing. A nodeset on the virtual grounds and outputs alone left it there
+* and gave false solutions at three of the four locked corners too; with the servo held at zero
+* as well it holds at the four corners and the three crossings.
 .nodeset v(vgp)={(0.45+vdd/2)/2} v(vgm)={(0.45+vdd/2)/2} v(intp)={vdd/2} v(intm)={vdd/2} v(sint)=0
 
 * the integrator leaf, opened at the OTA1 inputs

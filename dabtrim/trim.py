@@ -37,8 +37,8 @@ HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 SETTLE = 3.4 * US
 # Each window is read twice, half a stream period apart, so the idle stream's partial cycle
 # at its ends is balanced and the window need not hold 13 periods. On sample 1 (seed 1) at tt,
-# every window read within 0.05 mV of its 13-period reading at 5 periods, against 0.10 mV at
-# 4 and 0.11 mV at 6.
+# read from 5 us, every window came within 0.05 mV of its 13-period reading at 5 periods,
+# against 0.10 mV at 4 and 0.11 mV at 6.
 PERIODS = 5
 WINDOW = PERIODS * 1.6 * US
 STOP = SETTLE + WINDOW + IDLE_PERIOD / 2 + 0.2 * US

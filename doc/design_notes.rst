@@ -337,8 +337,8 @@ False operating point of the differential stability bench
    At the ss_bcs_cold crossing the ota1_loop bench found an operating point
    with the virtual grounds at tens of kilovolts, so ota1_stability gave no
    figure there. The nodeset that mended ota1_cm, on the virtual grounds and
-   the outputs, moved the false solution to three of the four locked corners
-   instead. With the bench servo's integrator node held at zero as well, the
+   the outputs, left it there and gave false solutions at three of the four
+   locked corners too. With the bench servo's integrator node held at zero as well, the
    operating point holds at the four corners and the three crossings (84.6
    to 92.5 degrees).
 
