@@ -19,8 +19,11 @@ $(STREAMS) &: dabtrim/fullloop.py dabtrim/stream.py
 	$(PYTHON) -m dabtrim.fullloop streams build/streams
 
 # main job: the 6.25 kHz tone through the whole macro at the typical corner
+# The tone runs about a quarter of an hour; dabtrim.progress prints the simulated time meanwhile.
 tone: deps streams merged
-	$(SIGNOFF) sim $(CONFIG) tone --corner tt
+	@$(PYTHON) -m dabtrim.progress build/tone & watcher=$$!; \
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --out build/tone; status=$$?; \
+	kill $$watcher; exit $$status
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
@@ -75,3 +78,49 @@ clean:
 crossings: deps streams merged
 	$(PYTHON) -m dabtrim.crossings run benches/crossings.toml build/crossings --signoff $(SIGNOFF) --jobs 3
 	$(PYTHON) -m dabtrim.crossings doc build/crossings/results.json doc/crossings.rst
+
+# efficiency against load power on transistors at tt, and its picture
+.PHONY: efficiency-curve
+efficiency-curve: deps merged
+	$(SIGNOFF) sim $(CONFIG) efficiency_curve --corner tt --out build/efficiency
+	$(PYTHON) -m dabtrim.curve plot build/efficiency/spec/efficiency_curve/tt/curve.csv doc/efficiency.png
+
+# trim engine: its benches one at a time, the flow, and the tester over 32 mismatch samples
+.PHONY: engine engine-flow tester
+engine:
+	$(SIGNOFF) sim $(CONFIG) engine_sim --corner tt --out build/engine/sim
+	$(SIGNOFF) sim $(CONFIG) engine_reset --corner tt --out build/engine/reset
+
+engine-flow:
+	$(SIGNOFF) sim $(CONFIG) engine_flow --corner tt --out build/engine_flow
+
+tester: deps streams merged
+	$(SIGNOFF) sim $(CONFIG) tester --corner tt --samples 32 --out build/tester
+	$(PYTHON) -m tester.spread build/tester
+
+# long records of the model at every corner, parameters from the model_params bench at each;
+# a failed record is kept in its corner's JSON and the target fails
+MODEL_CORNERS ?= tt slow_cold slow_hot fast_cold
+.PHONY: model-records model-tone model-plots
+model-records: deps merged
+	@status=0; for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model_params --corner $$corner --out build/model/$$corner || status=1; \
+		$(PYTHON) -m dabtrim.records model $$corner build/model_records || status=1; \
+	done; exit $$status
+
+# the transistor tone at tt (about a quarter of an hour) beside the model on the same stream
+model-tone: deps streams merged
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --out build/model_records/tone
+	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --out build/model/tt
+	$(PYTHON) -m dabtrim.records tone build/model_records/tone build/model_records
+
+model-plots: deps
+	$(PYTHON) -m dabtrim.records plot build/model_records doc
+
+# model parameters from the block simulations at the four locked corners, in build/model/CORNER/params.txt
+.PHONY: model-params
+model-params: deps merged
+	@for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model_params --corner $$corner --out build/model/$$corner || exit 1; \
+		cp build/model/$$corner/spec/model_params/$$corner/params.txt build/model/$$corner/params.txt || exit 1; \
+	done

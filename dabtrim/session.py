@@ -129,9 +129,14 @@ class Session:
         started, start = False, 0.0
         for boundary in sorted(set(boundaries)):
             started = self._segment(line, start, boundary, final, started)
+            self._progress(boundary, final)
             if boundary >= final:
                 return ""
             start = boundary
+
+    def _progress(self, simulated, final):
+        """Simulated time against the run's length, for dabtrim.progress."""
+        (self.folder / "progress.txt").write_text(f"{simulated:.6e} {final:.6e}\n")
 
     def _segment(self, line, start, boundary, final, started):
         stops = []

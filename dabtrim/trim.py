@@ -5,7 +5,8 @@
 Runs from signoff as a command bench. The circuit is loaded into ngspice once
 (dabtrim.session), and every window runs in a process forked from it, so all
 of them hold the same mismatch draw. Codes 16 and 48 give the offset and the
-DAC step, and the search picks the code by the trim engine's rule. The chosen
+DAC step, and the trim engine's RTL (dabtrim.engine) picks the code against
+trim_sense set to that offset and step. The chosen
 code is then measured at 27 C and 1.2 V, and at 0 C and 70 C, 1.1 V and
 1.32 V. Each process prints the mismatch of two master-bias devices, and the
 bench fails unless all seven agree.
@@ -16,9 +17,10 @@ import re
 from pathlib import Path
 
 from . import IDLE_PERIOD
+from .engine import select_code
 from .measure import balanced_average
 from .session import Session, supervised
-from .search import HIGH_CODE, LOW_CODE, count, linear_offset, search
+from .search import HIGH_CODE, LOW_CODE, linear_offset
 from .waveform import MeasureError, command, print_figure, read_table
 
 US = 1e-6
@@ -173,7 +175,7 @@ def trim_sample(folder, header, netlist):
     # offset and DAC step at 27 C, 1.2 V
     (low, high), marks = forked(simulator, folder, [(f"code_{code}", code, *trim_point) for code in (LOW_CODE, HIGH_CODE)])
     offset_at, step = linear_offset(low, high)
-    code = search(offset_at, TRIM_SUPPLY)
+    code = select_code(offset_at(32), step, TRIM_SUPPLY, folder / "engine")
 
     # the chosen code at 27 C, 1.2 V and held at the four corners of supply and temperature
     runs = [("trimmed", code, *trim_point)]
@@ -184,8 +186,7 @@ def trim_sample(folder, header, netlist):
         raise MeasureError(f"the runs saw different mismatch draws: {marks + held_marks}")
 
     untrimmed = offset_at(32)
-    return {"untrimmed": untrimmed, "step": step, "code": code, "count": count(offset_at(code), TRIM_SUPPLY),
-            "offsets": offsets, "fingerprint": mark}
+    return {"untrimmed": untrimmed, "step": step, "code": code, "offsets": offsets, "fingerprint": mark}
 
 
 def main():

@@ -373,3 +373,38 @@ No operating point in the integrator bench
    0.1 V or the supply current leaves 10 to 1000 uA, so a false operating
    point gives no figure.
 
+
+Model and trim engine
+---------------------
+
+No settled start at density 0.75 at slow_cold
+   The agreement bench first started each density from the settled start.
+   At slow_cold the operating point at density 0.75 failed (gmin stepping
+   and source stepping both gave up), ngspice took its last iterate, and
+   the bridge sat latched at +1.04 V with C1 charging through the whole
+   run. The same start at 0.25 holds at every corner, as in the dc bench.
+   The agreement bench now runs one transient like the dc bench, 0.25 from
+   the settled start and 0.75 from 12.8 us, and reads the 0.75 window 8 us
+   after the step, with the charge left on C1 taken off. Both windows also
+   fail the bench when the bridge stops switching in them.
+
+Engine count in steps of four
+   The stream clock and the carrier are locked at exactly 32.768 clock
+   cycles a carrier period, so the pattern in which the engine samples
+   SENSP and SENSM repeats every 4096 cycles. The 8192-cycle count then
+   moves in steps of 4, or 8 at the worst carrier phase, and can sit up to
+   4 counts (0.59 mV at 1.2 V) from the ideal count, against the 0.3 mV
+   that the trim budget first allowed it. The budget becomes half an LSB
+   (0.65 mV), the count (0.59 mV) and the drift over supply and
+   temperature (0.6 mV), 1.84 mV against 2 mV. The engine's testbench runs
+   at a carrier phase where the steps are 4 counts and accepts a count
+   within 2 of the ideal one. Counting on both clock edges would halve the
+   step, but it is not what the engine is specified to do.
+
+Model step against the comparator delay
+   The model's testbench stops when its step is longer than the comparator
+   and bridge delays together, since the bridge edge must land in a later
+   step than the crossing that caused it. At tt the extracted delays sum to
+   5.7 ns, under the 6.1 ns step of 8 steps a bit, so model_thd stopped
+   there. The model now takes 16 steps a bit (3.05 ns). On the hand-written
+   parameters 8 and 16 steps gave THD within 0.01 dB.

@@ -33,9 +33,10 @@ names the bench or test that now covers the case, or the part that will.
      - high
      - Keep a bit when the count is at most +4 (half an LSB at 1.2 V).
        Rinj = 10.8 Rfb gives -41.7 to +40.4 mV.
-     - trim bench (row offset_trimmed); ``tests/test_search.py`` with offsets
-       on both sides of a code boundary. The engine's own bench is pending
-       with the engine.
+     - trim bench (row offset_trimmed), whose code now comes from the
+       engine's RTL; engine_sim (row engine_bench) with offsets on both
+       sides of code boundaries, both signs and both ends of the span, and
+       the planted keep-sign fault
    * - R3
      - CI time: 80 full-loop runs of 4 CPU minutes on 8 cores take 40
        minutes, and one trim sample of seven transients came to 28 minutes
@@ -96,9 +97,10 @@ simulation, gave one more case.
      - The model's first integrator takes the virtual-ground error charge
        per edge, against stream state, bridge state and output level, from
        an integrator bench with its assistants switching at each corner.
-     - pending with the model (``model_assist_charge`` in signoff/pending);
-       on transistors the integrator bench already prints the assistance
-       error
+     - model_thd (row thd): ``dabtrim.blocks`` measures the charges at
+       three output levels at each corner, and the planted fault with the
+       feedback assistant's gates swapped raised them from 0.6 to 0.9 fC to
+       77 to 88 fC and took the model's THD at tt from -78.9 to -53.7 dB
 
 The review of the first whole-loop landing read the landed netlists, benches
 and CI record. Its findings and what became of them:
@@ -196,7 +198,8 @@ and CI record. Its findings and what became of them:
        Rfb drawn as their eight bars in the schematic too, and a 21 kohm,
        200 fF delay in the assistant's sense bring it to 0.57 to 1.29 fC
        over the corners on the extracted integrator.
-     - integrator bench, row vg_bridge_charge at every corner
+     - integrator bench, row vg_bridge_charge at every corner; the model's
+       first integrator takes the charge per bridge edge (model_thd)
    * - D9
      - Sub-mV trim averages moved with the simulator's tolerances.
      - high
@@ -233,8 +236,9 @@ whole-macro runs at tt. Its findings and what became of them so far:
        ``make merged`` and given as the integrator's ``extracted`` netlist
        in signoff/dabtrim.toml only), 1.45 times faster on the dc bench. Trim
        windows are 5 carrier periods, each read as a pair half a stream
-       period apart. The tone runs at reltol 1e-3. The model's benches and
-       the flow are not built yet, so CI has not been measured with them.
+       period apart. The tone runs at reltol 1e-3. CI with the model's
+       benches, the engine's flow and their faults in is recorded in
+       doc/ci_time.rst.
      - doc/ci_time.rst; ``tests/test_merge.py``
    * - E2
      - The bridge's clamps are Schottky diodes, outside the specification's

@@ -1,0 +1,230 @@
+dabtrim datasheet
+=================
+
+dabtrim is a closed-loop class-D speaker driver macro for IHP SG13G2. It turns
+a 1-bit audio stream at 20.48 MHz into up to 11 mW in a bridge-tied 36 ohm
+load, from a single 1.2 V rail (1.1 to 1.32 V) over 0 to 70 C. The bridge
+outputs feed back through resistors to an assisted first integrator, so the
+loop corrects supply ripple, dead time and switch resistance. A 6-bit R-2R
+DAC at the first virtual grounds trims the output offset, and a small
+SystemVerilog engine finds its code at test in 2.7 ms.
+
+Every figure below says where it comes from: transistors (the whole macro in
+ngspice, with the drawn first integrator extracted and the other blocks from
+their schematics with wire loads), a schematic block bench, the real-number
+model, or the engine's RTL and its routed layout.
+
+Block diagram
+-------------
+
+::
+
+               VREF 0.9 V                          TRIM[5:0]
+                  |                                    |
+      DIN --> input DAC --Rin--+               trim_dac (R-2R) --Rinj--+
+         \                     v                                       v
+          +-> input assist -> [ OTA1 + C1 ] --R2||Cz--> [ OTA2 + C2 ] --> comparator --> buffers --> H-bridge --> OUTP/OUTM
+                               ^   integrator             ^  carrier_integrator  dead time   bridge          |
+      OUTP/OUTM ----> fb assist+   (VG <- Rfb <-----------|--------------------------------------------------+
+                                                   SQW 625 kHz --Rtri
+      master_bias: OTA1, OTA2, comparator, assistants      load: 100 uH each side, 80 nF and 36 ohm across
+
+The transfer, averaged over whole carrier periods, is
+V(OUTP) - V(OUTM) = VREF (2d - 1) for a stream density d, so full scale is
+0.9 V differential, 11 mW of sine power in 36 ohm.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog rail, 1.2 V nominal
+   * - VDDP, VSSP
+     - supply
+     - bridge rail, the same rail on pins of its own
+   * - VREF
+     - input
+     - 0.9 V DAC reference
+   * - DIN
+     - input
+     - 1-bit stream at 20.48 MHz, NRZ; a density above 0.5 drives OUTP above OUTM
+   * - SQW
+     - input
+     - 625 kHz square wave, 50 % duty, logic level, locked to the stream clock (32.768 clock cycles a period)
+   * - TRIM5 to TRIM0
+     - input
+     - trim code; 32 gives no correction, and a larger code moves OUTP - OUTM up by about 1.25 mV a code
+   * - OUTP, OUTM
+     - output
+     - half-bridge outputs, to the LC filter and load
+   * - SENSP, SENSM
+     - output
+     - logic-level copies of the half-bridge states, for the trim engine
+
+The trim engine (``rtl/trim_engine.sv``) sits in the host's digital domain,
+clocked by the stream clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Engine port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 20.48 MHz stream clock, active-low reset
+   * - start
+     - input
+     - starts a search
+   * - host_din, host_trim[5:0]
+     - input
+     - the host's stream and code, passed to the macro while the engine is not busy
+   * - sensp, sensm
+     - input
+     - SENSP and SENSM from the macro, synchronised inside
+   * - din, trim[5:0]
+     - output
+     - to DIN and TRIM; the idle stream and the trial code while busy, the found code after a search
+   * - busy, done
+     - output
+     - search running, search finished
+
+Absolute maximum ratings
+------------------------
+
+The macro was simulated only inside its operating conditions, so these are
+the limits that the design holds to rather than measured breakdowns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Note
+   * - Bridge switch drain-source and drain-gate voltage
+     - 1.8 V
+     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output one body-diode drop past its rail, so at 1.32 V the switches see up to 1.69 V (rows switch_voltage and switch_voltage_fullscale).
+   * - VDDA, VDDP
+     - 1.32 V
+     - the top of the operating range, the highest supply simulated
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply, VDDA and VDDP (V)
+     - 1.1
+     - 1.2
+     - 1.32
+   * - Ambient temperature (C)
+     - 0
+     - 27
+     - 70
+   * - VREF (V)
+     -
+     - 0.9
+     -
+   * - Stream clock (MHz)
+     -
+     - 20.48
+     -
+   * - Carrier, SQW (kHz)
+     -
+     - 625
+     -
+   * - Load (ohm), behind 100 uH per side and 80 nF across
+     -
+     - 36
+     -
+
+Electrical characteristics
+--------------------------
+
+Each row of the specification, with its limit and the least, typical and
+greatest figure over the four corners (tt at 1.2 V and 27 C, slow_cold at
+1.1 V and 0 C, slow_hot at 1.1 V and 70 C, fast_cold at 1.32 V and 0 C; the
+resistor and capacitor corners follow the process). Typical is tt, or the
+median of the eight mismatch samples for the offset rows. The table is
+generated from the sign-off run's figures by ``python3 -m dabtrim.datasheet``.
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+Efficiency against load power, transistors at tt (``make efficiency-curve``,
+run on 2026-12-23 from the working tree of this release). The efficiency row
+is met from about 1.8 mW up, and at 8.00 mW it reads 89.3 %.
+
+.. image:: efficiency.png
+
+THD+N against output level and against frequency, the output spectrum at
+1 kHz and -3 dBFS, idle-channel noise and supply rejection come from the
+real-number model at every corner, with the parameters that block
+simulations gave at that corner. doc/model_records.rst holds the figures and
+their runs.
+
+.. image:: model_level_sweep.png
+
+.. image:: model_frequency_sweep.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_supply_rejection.png
+
+The trim code spread over 32 mismatch samples at tt (``make tester``) is
+given under the trim procedure below.
+
+.. image:: integrator_layout.png
+
+Application notes
+-----------------
+
+LC filter
+~~~~~~~~~
+
+The loop is specified and simulated with 100 uH in series with each output,
+80 nF across the load and a 36 ohm load. The inductors have a Q of 20 at
+625 kHz. With 200 uH in series and 80 nF across, the filter's corner sits
+near 40 kHz, above the audio band and far below the carrier, so the carrier
+ripple reaches the load about 48 dB down. A smaller inductor raises the ripple current and the switch
+loss, and the efficiency figures above no longer hold.
+
+Trim procedure
+~~~~~~~~~~~~~~
+
+The offset is trimmed once at test, at 27 C and 1.2 V. The tester powers the
+macro up with SQW running, pulses the engine's start and waits for
+done. The engine gives the macro the idle stream (0101...), and for each of
+the six bits, MSB first, it sets the trial code, waits 1024 clock cycles for
+the loop to settle and counts SENSP against SENSM over 8192 cycles, exactly
+250 carrier periods. It keeps the bit if the count is at most +4, half an
+LSB at 1.2 V. A search takes 6 x 9216 = 55296 cycles, 2.7 ms. The engine then
+holds the found code on TRIM until reset, and the tester reads it and
+measures the offset.
+
+Because 2.7 ms of stream is far too long to simulate on transistors, the
+trim bench and the tester measure each sample's offset and DAC step on the
+transistor netlist (codes 16 and 48), run the engine's RTL against the
+model's trim view set to them, and measure the selected code on transistors
+again. ``make tester`` does this for 32 mismatch samples at tt
+(``tester/procedure.py``).
+
+.. include:: tester_spread.rst
+
+The stream clock and the carrier are locked at 32.768 cycles a period, so the
+engine's count moves in steps of 4. The residual after trim is therefore up
+to half an LSB (0.65 mV) plus 0.59 mV of count error, before the drift over
+supply and temperature.

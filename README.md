@@ -132,6 +132,11 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | noise | noise | .noise of the integrator leaf, trim DAC and master bias with a bench DC servo, referred to the load |
 | ota1_loop, ota1_cm, ota2_loop, ota2_cm, bias_loop | stability rows | loop gain by double injection with the real loads and a bench DC servo; the least margin over every unity crossing above 1 Hz |
 | startup | bias_startup | master bias from a 100 us and from a 1 us supply ramp |
+| model_thd | thd, thd_stretch | block simulations at the corner give the model its parameters (`dabtrim.blocks`), then the real-number model runs a 1 kHz, -3 dBFS stream for 0.5 ms and two signal periods, THD of the bridge difference |
+| agreement | model_agreement | the same block simulations, the whole macro at density 0.25 from a settled start and 0.75 after a step, and the model on constant streams of both densities; each side against its own stream's mean, worst difference in % of 0.9 V |
+| engine_sim | engine_bench | the trim engine's RTL in Icarus around the model's trim view (`model/trim_sense.sv`): offsets on both sides of code boundaries, both signs, both ends of the span, three DAC steps and three supplies, each against the code that the rule gives |
+| engine_reset | engine_reset | the engine from unknown inputs and state through reset, unknown or floating outputs counted |
+| engine_flow | engine_setup, engine_hold, engine_route | the engine through the PDK's stock OpenROAD flow, routed and timed at the slow and fast libraries with a 5 % derate (`flow/engine.py`) |
 
 Streams come from a seeded second-order delta-sigma modulator
 (`python3 -m dabtrim.fullloop streams build/streams`, which `make streams`
@@ -159,18 +164,20 @@ segment. Any other error fails the bench. Whole-macro runs at a steady
 density start from `benches/settled_start.inc`, which holds the integrators,
 carrier and bridge at their steady levels for the operating point.
 
-The trim bench does not use the trim engine yet, since the engine is not built.
-It applies the engine's rule in Python instead: from the offsets measured at
-codes 16 and 48 it predicts each trial code's count over 8192 cycles and keeps
-a bit while that count is at most +4. The chosen code is then measured at 27 C
-and 1.2 V and held at 0 and 70 C, 1.1 and 1.32 V. Every window runs in a
-process forked from the loaded circuit, each process prints the mismatch of
-two master-bias devices, and the bench fails unless all seven agree. Each
-window covers 5 carrier periods from 3.4 us after its operating point, takes
-off the charge that it leaves on C1, and is read twice, half a stream period
-apart, so the idle stream's partial cycles at its ends balance. It runs at a
-1 ns step, at which every window of one sample agreed with reltol 1e-5 within
-0.16 mV (doc/ci_time.rst). Each hold ramps its supply from 1.2 V.
+The trim bench takes its code from the trim engine. From the offsets measured
+at codes 16 and 48 at 27 C and 1.2 V it sets the model's trim view to that
+sample's offset and DAC step, runs the engine's RTL through a whole search in
+Icarus (`dabtrim/engine.py`), and holds the code that the engine selects. One
+search is 2.7 ms of stream, far too long for transistors. The chosen code is
+then measured on transistors at 27 C and 1.2 V and held at 0 and 70 C, 1.1
+and 1.32 V. Every window runs in a process forked from the loaded circuit,
+each process prints the mismatch of two master-bias devices, and the bench
+fails unless all seven agree. Each window covers 5 carrier periods from
+3.4 us after its operating point, takes off the charge that it leaves on C1,
+and is read twice, half a stream period apart, so the idle stream's partial
+cycles at its ends balance. It runs at a 1 ns step, at which every window of
+one sample agreed with reltol 1e-5 within 0.16 mV (doc/ci_time.rst). Each
+hold ramps its supply from 1.2 V.
 
 ## Open items
 
