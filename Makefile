@@ -96,7 +96,7 @@ engine-flow:
 
 tester: deps streams merged
 	$(SIGNOFF) sim $(CONFIG) tester --corner tt --samples 32 --out build/tester
-	$(PYTHON) -m tester.spread build/tester
+	$(PYTHON) -m tester.spread build/tester --rst doc/tester_spread.rst --png doc/trim_codes.png
 
 # long records of the model at every corner, parameters from the model_params bench at each;
 # a failed record is kept in its corner's JSON and the target fails
@@ -116,6 +116,7 @@ model-tone: deps streams merged
 
 model-plots: deps
 	$(PYTHON) -m dabtrim.records plot build/model_records doc
+	$(PYTHON) -m dabtrim.records doc build/model_records doc/model_records.rst
 
 # model parameters from the block simulations at the four locked corners, in build/model/CORNER/params.txt
 .PHONY: model-params

@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from . import CLOCK_HZ
-from .charge import SETTLE, STREAM_PERIOD, level_at, stream_charges
-from .measure import edges, integral, period_average
+from .charge import SETTLE, bridge_charges, stream_charges
+from .measure import edges, period_average
 from .waveform import MeasureError, command, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,30 +213,6 @@ def run_deck(folder, name, text, wanted):
 
 # charges
 
-def bridge_charges(time, error, din, outp, high, after=2, quiet=1):
-    """Charge of each bridge edge against the steady levels before and after it.
-
-    As dabtrim.charge.bridge_charges, with windows short enough for the 0.47 us phase of a
-    bridge at 0.45 V: one stream period of level on each side of an edge's window.
-    """
-    rising, falling = edges(time, outp, high / 2)
-    found = {}
-    for edge_name, times in (("rise", rising), ("fall", falling)):
-        for edge in times:
-            before = (edge - (quiet + 1) * STREAM_PERIOD, edge - STREAM_PERIOD)
-            window = (edge - STREAM_PERIOD, edge + after * STREAM_PERIOD)
-            later = (edge + after * STREAM_PERIOD, edge + (after + quiet) * STREAM_PERIOD)
-            if before[0] < SETTLE or later[1] > time[-1]:
-                continue
-            level_before = integral(time, error, *before) / (before[1] - before[0])
-            level_after = integral(time, error, *later) / (later[1] - later[0])
-            charge = (integral(time, error, *window) - level_before * STREAM_PERIOD
-                      - level_after * after * STREAM_PERIOD)
-            stream = "din_high" if level_at(time, din, edge) > high / 2 else "din_low"
-            found.setdefault(f"{edge_name}_{stream}", []).append(charge)
-    return found
-
-
 def level_charges(table, conductance, high, index):
     """Parameters of one bridge level from its edges.dat table."""
     time, error = table["scale"], table["vgdiff"] * conductance
@@ -247,7 +223,9 @@ def level_charges(table, conductance, high, index):
     level = period_average(time, table["bridge"], time[-1] - periods * period, periods, period=period, multiple=1)
     bridge_times = np.concatenate(edges(time, table["outp"], high / 2))
     stream = stream_charges(time, error, table["din"], table["outp"], bridge_times, high)
-    bridge = bridge_charges(time, error, table["din"], table["outp"], high)
+    # Windows short enough for the 0.47 us phase of a bridge at 0.45 V: one stream period of
+    # level on each side of an edge's window, with no gap.
+    bridge = bridge_charges(time, error, table["din"], table["outp"], high, after=2, quiet=1, gap=0)
     params = {f"level_{index}_v": level}
     for prefix, found, states in (("qs", stream, ("outp_high", "outp_low")), ("qb", bridge, ("din_high", "din_low"))):
         for edge in ("rise", "fall"):

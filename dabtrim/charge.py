@@ -46,21 +46,25 @@ def stream_charges(time, error, din, outp, bridge_edges, high):
     return found
 
 
-def bridge_charges(time, error, din, outp, high):
-    """Charge of each bridge edge against the steady levels of the states before and after."""
+def bridge_charges(time, error, din, outp, high, after=AFTER, quiet=QUIET, gap=1, settle=SETTLE):
+    """Charge of each bridge edge against the steady levels of the states before and after.
+
+    The window runs from one stream period before the edge to after periods past it, and
+    each steady level is read over quiet periods, gap periods clear of the window.
+    """
     rising, falling = edges(time, outp, high / 2)
     found = {}
     for edge_name, times in (("rise", rising), ("fall", falling)):
         for edge in times:
-            before = (edge - (QUIET + 2) * STREAM_PERIOD, edge - 2 * STREAM_PERIOD)
-            window = (edge - STREAM_PERIOD, edge + AFTER * STREAM_PERIOD)
-            after = (edge + (AFTER + 1) * STREAM_PERIOD, edge + (AFTER + 1 + QUIET) * STREAM_PERIOD)
-            if before[0] < SETTLE or after[1] > time[-1]:
+            before = (edge - (quiet + gap + 1) * STREAM_PERIOD, edge - (gap + 1) * STREAM_PERIOD)
+            window = (edge - STREAM_PERIOD, edge + after * STREAM_PERIOD)
+            later = (edge + (after + gap) * STREAM_PERIOD, edge + (after + gap + quiet) * STREAM_PERIOD)
+            if before[0] < settle or later[1] > time[-1]:
                 continue
             level_before = integral(time, error, *before) / (before[1] - before[0])
-            level_after = integral(time, error, *after) / (after[1] - after[0])
+            level_after = integral(time, error, *later) / (later[1] - later[0])
             charge = (integral(time, error, *window) - level_before * STREAM_PERIOD
-                      - level_after * AFTER * STREAM_PERIOD)
+                      - level_after * after * STREAM_PERIOD)
             stream = "din_high" if level_at(time, din, edge) > high / 2 else "din_low"
             found.setdefault(f"{edge_name}_{stream}", []).append(charge)
     return found

@@ -185,7 +185,8 @@ their runs.
 .. image:: model_supply_rejection.png
 
 The trim code spread over 32 mismatch samples at tt (``make tester``) is
-given under the trim procedure below.
+given under the trim procedure below, and the drawn first integrator
+follows.
 
 .. image:: integrator_layout.png
 
@@ -223,6 +224,8 @@ again. ``make tester`` does this for 32 mismatch samples at tt
 (``tester/procedure.py``).
 
 .. include:: tester_spread.rst
+
+.. image:: trim_codes.png
 
 The stream clock and the carrier are locked at 32.768 cycles a period, so the
 engine's count moves in steps of 4. The residual after trim is therefore up

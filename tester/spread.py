@@ -1,10 +1,10 @@
 """Trim code spread over the tester's mismatch samples.
 
-    python3 -m tester.spread build/tester
+    python3 -m tester.spread build/tester [--rst OUT.rst] [--png OUT.png] [--run TEXT]
 """
 
+import argparse
 import re
-import sys
 from collections import Counter
 from pathlib import Path
 
@@ -50,10 +50,52 @@ def spread(results):
     return "\n".join(lines)
 
 
+def rst(results, run):
+    """The spread as the datasheet gives it."""
+    codes = Counter(int(result["code"]) for result in results)
+    lines = [f"Trim codes of {len(results)} mismatch samples at tt, {run}:", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Code", "     - Samples"]
+    for code in sorted(codes):
+        lines += [f"   * - {code}", f"     - {codes[code]}"]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Offset (mV)", "     - Least", "     - Most",
+              "     - Sigma", "     - Worst magnitude"]
+    for label, name in [("untrimmed", "untrimmed_mv"), ("after trim, at 27 C and 1.2 V", "trimmed_mv")]:
+        values = np.array([result[name] for result in results])
+        sigma = values.std(ddof=1) if len(values) > 1 else 0.0
+        lines += [f"   * - {label}", f"     - {values.min():+.3f}", f"     - {values.max():+.3f}", f"     - {sigma:.3f}",
+                  f"     - {np.abs(values).max():.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def picture(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = Counter(int(result["code"]) for result in results)
+    span = range(min(codes) - 1, max(codes) + 2)
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=80)
+    axis.bar(list(span), [codes[code] for code in span], color="tab:blue")
+    axis.set(xlabel="trim code", ylabel="samples", title=f"Trim codes, {len(results)} mismatch samples at tt")
+    axis.grid(True, axis="y", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main():
-    if len(sys.argv) != 2:
-        raise MeasureError("usage: python3 -m tester.spread FOLDER")
-    print(spread(samples(sys.argv[1])))
+    parser = argparse.ArgumentParser(prog="python3 -m tester.spread")
+    parser.add_argument("folder")
+    parser.add_argument("--rst")
+    parser.add_argument("--png")
+    parser.add_argument("--run", default="run of make tester")
+    arguments = parser.parse_args()
+    results = samples(arguments.folder)
+    print(spread(results))
+    if arguments.rst:
+        Path(arguments.rst).write_text(rst(results, arguments.run))
+    if arguments.png:
+        picture(results, arguments.png)
     return 0
 
 

@@ -108,7 +108,7 @@ def test_level_charges_known_answer():
 def test_short_bridge_windows_agree_with_the_integrator_bench():
     run = charge_run(16, 0.2e-15, 2e-15, -2e-15, stop=9.2e-6)
     time, error = run["scale"], run["vgdiff"] * CONDUCTANCE
-    short = blocks.bridge_charges(time, error, run["din"], run["outp"], HIGH)
+    short = charge.bridge_charges(time, error, run["din"], run["outp"], HIGH, after=2, quiet=1, gap=0)
     long = charge.bridge_charges(time, error, run["din"], run["outp"], HIGH)
     for name in long:
         assert np.mean(short[name]) == pytest.approx(np.mean(long[name]), rel=0.02)

@@ -83,6 +83,13 @@ def test_spread_counts_codes_and_worst_offsets_in_either_order(tmp_path, order):
     assert "| trimmed | -1.200 | +0.500 | 1.202 | 1.200 |" in table
 
 
+def test_spread_for_the_datasheet(tmp_path):
+    results = spread.samples(sample_folder(tmp_path, ["engine_tester_a.log", "engine_tester_b.log"]))
+    text = spread.rst(results, "a test run")
+    assert "   * - 29\n     - 1" in text and "   * - 33\n     - 1" in text
+    assert "   * - untrimmed\n     - -1.100\n     - +3.900\n     - 3.536\n     - 3.900" in text
+
+
 @pytest.mark.parametrize("case", ["engine_tester_garbled.log", "engine_tester_no_code.log"])
 def test_spread_refuses_garbled_or_missing_figures(tmp_path, case):
     with pytest.raises(MeasureError):

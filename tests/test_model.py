@@ -84,3 +84,27 @@ def test_garbled_or_missing_parameter_file_fails(tmp_path):
         read_params(tmp_path / "params.txt")
     with pytest.raises(MeasureError):
         read_params(tmp_path / "none.txt")
+
+
+def test_records_page_from_one_corner(tmp_path):
+    import json
+
+    from dabtrim.records import document
+
+    records = {"level_sweep": {"result": [{"dbfs": -3, "thd_n_db": -68.04, "thd_db": -80.9}]},
+               "idle": {"error": "the model wrote 10 of 20 bit averages"}}
+    (tmp_path / "slow_hot.json").write_text(json.dumps({"date": "2026-12-23", "records": records}))
+    out = tmp_path / "page.rst"
+    document(tmp_path, out)
+    text = out.read_text()
+    assert "-3    -68.0           -80.9" in text
+    assert "* slow_hot idle: the model wrote 10 of 20 bit averages" in text
+    assert "* tt: not run" in text
+
+
+def test_records_page_without_records_fails(tmp_path):
+    from dabtrim.records import document
+    from dabtrim.waveform import MeasureError
+
+    with pytest.raises(MeasureError):
+        document(tmp_path, tmp_path / "page.rst")

@@ -15,6 +15,9 @@ with each device's gate fingers merged back into one transistor
 (`python3 -m dabtrim.merge`, run by `make merged`); the other blocks are
 simulated from their schematics with estimated wire loads.
 
+The datasheet, with every row's figures over the corners, typical curves and
+application notes, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ![Drawn first integrator](doc/integrator_layout.png)
 
 ```
@@ -84,7 +87,9 @@ doc/design_notes.rst. The crossing corners are in doc/crossings.rst.
 
 The project needs the `signoff` command, ngspice 45 and its shared library
 (`libngspice.so.0`) with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic
-and Netgen for the drawn integrator, Python 3 with numpy, pytest and gdstk, and
+and Netgen for the drawn integrator, Icarus Verilog for the model and the trim
+engine, Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for
+the engine's flow, Python 3 with numpy, pytest, gdstk and matplotlib, and
 make. `signoff` is the
 project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -102,6 +107,15 @@ designing. `make layout` writes `build/gds/integrator.gds`, `make merged` the
 netlist with its fingers merged back, `make crossings`
 runs the block benches, power and fullscale at the crossing corners into
 `doc/crossings.rst`, and `make split-rail` runs the split-rail offset study.
+`make engine` and `make engine-flow` run the trim engine's testbench, reset
+test and flow, and `make tester` the production trim procedure over 32
+mismatch samples at tt, printing the code spread. `make model-params` writes
+the model's parameters at the four corners from the block simulations, `make
+model-records` runs the model's long records (THD+N against level and
+frequency, the 1 kHz spectrum, idle-channel noise, supply rejection) at every
+corner, `make model-tone` sets the transistor tone's spectrum beside the
+model's, `make model-plots` draws them, and `make efficiency-curve` runs the
+power bench at six densities on transistors at tt.
 CI (`.ci/run`) installs what it uses, runs `make test` and prints
 `signoff/pending`.
 
@@ -112,10 +126,14 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | cells/ | one block a file; `dabtrim.spice` is the top level, the six leaves are listed in `signoff/dabtrim.toml` |
 | layout/ | the gdstk script that draws the first integrator from the kit's PCells, and its picture |
 | benches/ | ngspice decks, one for each row, and the block benches used while designing |
-| dabtrim/ | Python: delta-sigma streams, period averages, edge counts, Fourier amplitude, phase margin, noise referral, the trim search and the merge of the extracted integrator's fingers |
+| dabtrim/ | Python: delta-sigma streams, period averages, edge counts, Fourier amplitude, THD, phase margin, noise referral, the block simulations that give the model its parameters, the model and engine runners and the merge of the extracted integrator's fingers |
+| model/ | the real-number SystemVerilog model, one module a block, and its testbench |
+| rtl/ | the trim engine |
+| flow/ | the engine's run through the OpenROAD flow and its timing script |
+| tester/ | the production trim procedure and the code spread |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design review, design notes, crossings and CI time |
+| doc/ | datasheet, design review, design notes, model records, crossings and CI time |
 
 ## Benches
 
