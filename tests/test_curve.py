@@ -1,10 +1,15 @@
+from pathlib import Path
+
 import pytest
 
 from dabtrim.curve import deck
 from dabtrim.waveform import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 
-def test_power_deck_takes_the_new_stream_and_density():
+
+def test_power_deck_takes_the_new_stream_and_density(monkeypatch):
+    monkeypatch.setattr("dabtrim.curve.deck_lines", lambda path: iter((CASES / "curve_power.sp").read_text().splitlines()))
     text, control = deck("header.lib", "netlist.spice", 0.65, "stream.inc")
     lines = text.splitlines()
     assert lines[0].startswith("dabtrim power")
