@@ -232,17 +232,67 @@ moved efficiency by only 0.1 %, but the peak switch voltage read 5 and 9 mV
 lower and the VDDP excursion 3.6 and 3.2 % against 4.1 and 4.7 %, so the
 looser tolerance steps over the rail ringing that those rows judge.
 
+Model and engine benches
+------------------------
+
+The model's two benches start with the block simulations that give the
+model its parameters at the corner (``dabtrim.blocks``): nine short decks,
+three at a time. At tt the three virtual-ground charge runs (5.8 us of the
+integrator leaf at a 1 ns step, one for each output level) took 57 to 84 s
+each, the comparator 43 s, the bridge 30 s and the other six 17 s together,
+on a machine with about eight other simulations. The charge runs at a 2 ns
+step moved every charge by at most 0.004 fC but took no less time, because
+their steps are set by the 1 ns stream edges, so they stay at 1 ns. The
+model itself then runs a 2.5 ms record in about 20 s.
+
+Times of single runs on 2026-12-23 (wall time, with the load average of the
+machine at the time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time
+     - Load
+   * - model_thd, each of the four corners
+     - 134 to 319 s
+     - 8 to 17
+   * - agreement, each of the four corners (one 29 us whole-macro transient at a 5 ns step, the block simulations and the model)
+     - 632 to 662 s
+     - about 17
+   * - engine_sim
+     - 13 s
+     - 1 to 9
+   * - engine_reset
+     - under 1 s
+     - 1 to 9
+   * - engine_flow (two cores)
+     - 140 s
+     - 1 to 9
+
+The agreement bench's 0.75 window is read 8 us after the step from 0.25,
+with the charge left on C1 taken off. On one 62 us run of the dc deck at tt
+with the step moved to 12.8 us, 5-period windows of the 0.75 stream, each
+against its own stream, read -1.4 to -2.9 mV from 7 us after the step on,
+and -4.7 mV at 4.7 us after it. 13-period windows from 2.2 us after the step
+on read -2.28 to -2.81 mV, within 0.53 mV of each other (0.06 % of full
+scale), while the plain averages of the same windows read up to 44 mV high.
+The agreement row's 1 % of full scale is 9 mV.
+
+Longer runs outside CI, on 2026-12-23: ``make tester`` (32 samples, three
+trim windows each at a 1 ns step) took 2174 s on the eight cores beside the
+model's records, and ``make model-records`` about 2000 s for each corner,
+the four corners at once beside the tester.
+
 Runs
 ----
 
-Wall time of each run in the clean-clone CI run of 2026-12-23 at 08:01
-(``.ci/run`` with an empty HOME, commit "Integrator bench servo with a DC gain
-of 2400, and a guard on the virtual grounds, servo and supply current; trim
-and CI-time docs follow the short windows"), taken from the times of each
-run's first and last files. Nothing else ran on the machine. signoff runs
-eight benches at a time and took the first four trim samples and the four dc
-runs first. Each trim sample forks two and then five processes, so up to 24
-simulations shared the eight cores in the first 25 minutes. The start is the
+Wall time of each run in the clean-clone CI run of 2026-12-23 at 13:34
+(``.ci/run`` with an empty HOME, commit "Curve deck test reads its own case
+instead of a built stream; datasheet table takes one view for a whole
+configuration"), taken from the times of each run's first and last files.
+Nothing else ran on the machine. signoff runs eight benches at a time and
+took the four dc runs and the first four trim samples first. The start is the
 minute of the run's first file after signoff began the whole macro's
 configuration.
 
@@ -250,73 +300,60 @@ configuration.
    :header-rows: 1
 
    * - Bench
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
+     - Wall time, each of the corners that it runs
      - Start
    * - dc (62 us)
-     - 13.5 min
-     - 14.4 min
-     - 13.8 min
-     - 13.9 min
+     - 10.1 to 10.8 min
      - 0
-   * - power (31 us, 1 nH pins)
-     - 11.7 min
-     - 12.0 min
-     - 11.3 min
-     - 6.0 min
-     - 14 to 24
    * - idle (46 us)
-     - 12.4 min
-     -
-     -
-     -
-     - 13.5
+     - 9.8 min
+     - 10
+   * - power (31 us, 1 nH pins)
+     - 6.5 to 9.2 min
+     - 10.5 to 18.5
    * - fullscale (26 us, 1 nH pins, trtol 7)
-     - 5.4 min
-     - 5.3 min
-     - 5.4 min
-     - 5.5 min
-     - 24 to 26
+     - 5.2 to 6.2 min
+     - 19
+   * - model_thd (block simulations and the model)
+     - 2.6 to 3.3 min
+     - 20
+   * - agreement (29 us whole macro, block simulations, model)
+     - 4.6 to 5.2 min
+     - 22.5 to 24
    * - tone (181 us, reltol 1e-3)
-     - 10.6 min
-     - 10.8 min
-     - 10.4 min
-     - 10.0 min
-     - 26 to 30
+     - 8.3 to 8.9 min
+     - 25 to 26
    * - integrator (9.2 us)
-     - 2.4 min
-     - 3.1 min
-     - 2.3 min
-     - 2.5 min
-     - 30 to 31
+     - 2.2 to 2.8 min
+     - 28.5
+   * - engine_sim, engine_reset, engine_flow
+     - 0.2 min, under 1 s, 2.6 min
+     - 
 
-The eight trim samples (seven 11.6 us windows each at a 1 ns step, two and
-then five in forked processes) took 12.7 to 12.9 minutes (samples 1 to 4,
-from the start) and 11.6 to 12.4 minutes (samples 5 to 8, from minute 13).
-The longest single run was dc at slow_cold, 14.4 minutes, against the 25
-minutes that a run may take. The block benches and the planted start-up fault
-take seconds each. ``signoff/integrator.toml`` ran beside them and was done
-in the first minute.
+The eight trim samples (seven 5-period windows each at a 1 ns step, two and
+then five in forked processes, with one engine search between them) took
+9.2 to 9.7 minutes, samples 1 to 4 from minutes 1 to 4 and samples 5 to 8
+from about minute 9. The longest single run was dc at slow_hot, 10.8
+minutes, against the 25 minutes that a run may take. The noise, stability
+and start-up benches take seconds each. The three planted faults ran at the
+end and took 228 s together. ``signoff/integrator.toml`` ran beside them and
+was done in the first minutes.
 
 Wall time
 ---------
 
-The clean-clone CI run of 2026-12-23 at 08:01 took 2412 s (40 minutes) on
-eight cores and exited 0, with SIGNOFF OPEN for dabtrim (only the pending
-rows of the model and the trim engine fail) and SIGNOFF PASS for the drawn
-integrator. The whole macro's configuration took 2395 s of it. The last ten
-minutes ran the four tones and the integrator benches on a half-empty
-machine. signoff started the benches in the order of the first rows that read
-them in the locked file (dc, trim, idle, power, fullscale, noise, then tone),
-not in the order of signoff/dabtrim.toml.
+The clean-clone CI run of 2026-12-23 at 13:34 took 2311 s (38.5 minutes) on
+eight cores and exited 0, with 180 unit tests passed, SIGNOFF PASS for
+dabtrim (25 of 25 rows of the specification and 3 of 3 planted faults,
+among them the model fault and the engine fault) and SIGNOFF PASS for the
+drawn integrator. This is within the 45 minutes that CI may take, but above
+the aim of 30 minutes. A first run of the same work at 13:33 failed in the
+unit tests, because a test of the efficiency curve read a stream from
+build/, which a clean clone does not have yet; the test now reads its own
+deck from tests/cases/.
 
-Against the run of 2026-12-22 at 21:27 (88 minutes), the merged integrator,
-the 5-period trim windows from 3.4 us and the tone at reltol 1e-3 brought
-the trim samples from 36 to 49 minutes to 12 to 13, the tones from 21 to 23
-minutes to 10 to 11, and the power runs from 9 to 22 minutes to 6 to 12. A
-first clean-clone run of the same changes at 07:04, before the integrator
-bench's servo was mended, took 2447 s and failed only on that bench's
-operating point at slow_cold (doc/design_notes.rst). The model's benches and
-the trim engine's flow will add to this time when they are built.
+Against the run of 2026-12-23 at 08:01 (2412 s, without the model and the
+engine), the model's benches (about 2.5 to 5 minutes each), the engine's
+flow and the faults were added The dc runs took 10.1 to 10.8 minutes
+against 13.5 to 14.4 then, and the tones 8.3 to 8.9 against 10.0 to 10.8;
+the cause of that difference was not looked into.

@@ -161,12 +161,17 @@ generated from the sign-off run's figures by ``python3 -m dabtrim.datasheet``.
 
 .. include:: characteristics.rst
 
+The drawn first integrator is also judged alone, with its DRC, LVS and the
+noise of its extracted netlist.
+
+.. include:: characteristics_integrator.rst
+
 Typical curves
 --------------
 
 Efficiency against load power, transistors at tt (``make efficiency-curve``,
 run on 2026-12-23 from the working tree of this release). The efficiency row
-is met from about 1.8 mW up, and at 8.00 mW it reads 89.3 %.
+stays above 75 % from about 1.7 mW up, and at 8.00 mW it reads 89.3 %.
 
 .. image:: efficiency.png
 

@@ -236,9 +236,11 @@ whole-macro runs at tt. Its findings and what became of them so far:
        ``make merged`` and given as the integrator's ``extracted`` netlist
        in signoff/dabtrim.toml only), 1.45 times faster on the dc bench. Trim
        windows are 5 carrier periods, each read as a pair half a stream
-       period apart. The tone runs at reltol 1e-3. CI with the model's
-       benches, the engine's flow and their faults in is recorded in
-       doc/ci_time.rst.
+       period apart. The tone runs at reltol 1e-3. With the model's benches,
+       the engine's flow and their faults in, the clean-clone CI run of
+       2026-12-23 at 13:34 took 38.5 minutes on eight cores, its longest
+       run 10.8 minutes (doc/ci_time.rst). The aim of 30 minutes is not
+       reached yet.
      - doc/ci_time.rst; ``tests/test_merge.py``
    * - E2
      - The bridge's clamps are Schottky diodes, outside the specification's

@@ -34,54 +34,66 @@ application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-23 at 08:01 (`.ci/run`
-with an empty HOME, commit "Integrator bench servo with a DC gain of 2400, and
-a guard on the virtual grounds, servo and supply current; trim and CI-time
-docs follow the short windows", 40 minutes on eight cores, see
-doc/ci_time.rst). It ended SIGNOFF OPEN for dabtrim, with only the rows of
-the model and the trim engine failing, which are pending, and SIGNOFF PASS for
-the drawn integrator. Every whole-macro figure simulates the extracted first
+Figures come from the clean-clone CI run of 2026-12-23 at 13:34 (`.ci/run`
+with an empty HOME, commit 5deb19e, 38.5 minutes on eight cores, see
+doc/ci_time.rst). It ended SIGNOFF PASS for dabtrim (every row of the
+specification and the three planted faults) and SIGNOFF PASS for the drawn
+integrator. Every whole-macro figure simulates the extracted first
 integrator, with its fingers merged back, and the other blocks from their
 schematics. The integrator bench simulates the extracted integrator too,
 with OTA1 and the assistants beside it from their schematics. Noise and the
 stability rows run on the schematics of their blocks, and noise_drawn on the
-extracted integrator alone. Stability figures are the least margin over the
-loops of a bench, given as the range over the four corners.
+extracted integrator alone. The model's rows take their parameters from
+block simulations at the same corner. Where the run's record gave only the
+spread over the corners, the row gives the tt figure and the range; the
+datasheet has every row with its minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
 | gain_error (%) | at most 3 | 1.27 | 1.73 | 1.80 | 0.39 | extracted integrator | met |
-| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.16 worst | | | | extracted integrator | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.16 worst | | | | extracted integrator, code from the engine RTL | met |
 | offset_untrimmed (mV) | reported | 0.01 to 1.85 | | | | extracted integrator | |
 | idle_current (uA) | at most 500 | 301 | | | | extracted integrator | met |
-| efficiency (%) at 8 mW (load_mw) | at least 75 | 89.3 (8.00) | 89.6 (7.95) | 88.4 (7.92) | 89.4 (8.07) | extracted integrator, 1 nH pins | met |
+| efficiency (%) at 8 mW | at least 75 (stretch 85) | 89.3 | 89.6 | 88.4 | 89.4 | extracted integrator, 1 nH pins | met |
 | one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | extracted integrator, 1 nH pins | met |
-| switch_voltage, power / fullscale (V) | at most 1.8 | 1.56 / 1.55 | 1.50 / 1.48 | 1.43 / 1.42 | 1.69 / 1.69 | extracted integrator, 1 nH pins | met |
+| switch_voltage (V) | at most 1.8 | 1.56, 1.43 to 1.69 over the corners | | | | extracted integrator, 1 nH pins | met |
+| switch_voltage_fullscale (V) | at most 1.8 | 1.55, 1.42 to 1.69 over the corners | | | | extracted integrator, 1 nH pins | met |
+| thd (dB, 1 kHz, -3 dBFS) | at most -60 (stretch -70) | -78.95 | -75.61 | -75.38 | -81.46 | model | met |
+| model_agreement (% of 0.9 V) | at most 1 | 0.087 | 0.052 | 0.060 | 0.101 | model against extracted integrator | met |
 | function_tt, 6.25 kHz tone error (%) | at most 3 | 0.85 | | | | extracted integrator | met |
 | function, 6.25 kHz tone error (%) | at most 5 | 0.85 | 1.30 | 1.28 | 0.66 | extracted integrator | met |
-| dc_overshoot (%) | at most 25 | 10.8 | 11.9 | 11.9 | 14.8 | extracted integrator | met |
-| vg_bridge_charge (fC) | at most 3 | 0.96 | 1.33 | 0.53 | 1.07 | extracted integrator | met |
+| dc_overshoot (%) | at most 25 | 10.8, 10.8 to 14.8 over the corners | | | | extracted integrator | met |
+| vg_bridge_charge (fC) | at most 3 | 0.96, 0.53 to 1.33 over the corners | | | | extracted integrator | met |
 | noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | schematic | met |
-| noise_drawn (uVrms, integrator alone) | at most 60 | 26.1 | 25.8 | 29.8 | 23.4 | extracted integrator | met |
-| ota1_stability (deg) | at least 45 | 86.2 to 90.8 | | | | schematic | met |
-| ota1_cm_stability (deg) | at least 45 | 64.2 to 76.3 | | | | schematic | met |
-| ota2_stability (deg) | at least 45 | 91.9 to 92.5 | | | | schematic | met |
-| ota2_cm_stability (deg) | at least 45 | 67.5 to 82.7 | | | | schematic | met |
-| bias_stability (deg) | at least 45 | 61.1 to 74.9 | | | | schematic | met |
-| bias_startup (us, slower of the two ramps) | at most 20 | 2.1 to 5.6 | | | | schematic | met |
-| thd, thd_stretch, model_agreement | | | | | | | pending: the model is not built |
-| engine_bench, engine_reset, engine_setup, engine_hold, engine_route | | | | | | | pending: the trim engine is not built |
+| noise_drawn (uVrms, integrator alone) | at most 60 | 26.1, 23.4 to 29.8 over the corners | | | | extracted integrator | met |
+| ota1_stability (deg) | at least 45 | 86.2 to 90.8 over the corners | | | | schematic | met |
+| ota1_cm_stability (deg) | at least 45 | 64.2 to 76.3 over the corners | | | | schematic | met |
+| ota2_stability (deg) | at least 45 | 91.9 to 92.5 over the corners | | | | schematic | met |
+| ota2_cm_stability (deg) | at least 45 | 67.5 to 82.7 over the corners | | | | schematic | met |
+| bias_stability (deg) | at least 45 | 61.1 to 74.9 over the corners | | | | schematic | met |
+| bias_startup (us, slower of the two ramps) | at most 20 | 2.1 to 5.6 over the corners | | | | schematic | met |
+| engine_bench (failed checks) | 0 | 0 | | | | engine RTL against the model's trim view | met |
+| engine_reset (unknown outputs) | 0 | 0 | | | | engine RTL | met |
+| engine_setup, engine_hold (ns) | at least 0 | 28.65, 0.118 | | | | routed engine, slow and fast libraries, 5 % derate | met |
+| engine_route (violations) | 0 | 0 | | | | routed engine | met |
 
 noise_drawn is from `signoff run signoff/integrator.toml` of the same run,
 which also holds the drawn integrator to zero DRC errors and an LVS match and
-catches the planted layout fault. Each trim sample chose a code from 31 to
-34, and the trimmed offsets sit within 1.16 mV of zero in every sample over
-supply and temperature; the worst is sample 4 at 0 C and 1.1 V. The merged
-integrator draws its mismatch differently from Magic's extraction, so these
-samples are other draws than those of earlier runs. vg_bridge_charge is the
-virtual-ground error charge per bridge edge of the first integrator; the
-sense delay that brings it under 3 fC on the drawn integrator is in
-doc/design_notes.rst. The crossing corners are in doc/crossings.rst.
+catches the planted layout fault. In the trim bench each of the eight
+samples took its code from the engine's RTL, and the trimmed offsets sit
+within 1.16 mV of zero in every sample over supply and temperature.
+vg_bridge_charge is the virtual-ground error charge per bridge edge of the
+first integrator; the sense delay that brings it under 3 fC on the drawn
+integrator is in doc/design_notes.rst. The crossing corners are in
+doc/crossings.rst.
+
+Longer runs outside CI, recorded in the datasheet: `make tester` over 32
+mismatch samples at tt (2174 s, 2026-12-23) chose codes 31 (4 samples), 32
+(12), 33 (8), 34 (7) and 35 (1), with untrimmed offsets from -3.82 to +1.61 mV
+(sigma 1.21 mV) and trimmed offsets from -0.40 to +0.83 mV (sigma 0.38 mV).
+`make efficiency-curve` on transistors at tt gave 65.6 % at 0.87 mW, 78.4 %
+at 1.96 mW, 84.2 % at 3.46 mW, 87.7 % at 5.41 mW, 89.3 % at 8.00 mW and
+90.2 % at 10.60 mW.
 
 ## Setting up and running
 
@@ -200,5 +212,11 @@ hold ramps its supply from 1.2 V.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet: the real-number model, the trim engine, the tester procedure,
-the datasheet and two planted faults.
+not built yet. It now holds one item: the bridge's output clamps are Schottky
+diodes, a device outside the specification's list, which are to go once the
+switch rows hold 1.8 V with core devices.
+
+`signoff run signoff/integrator.toml --release` ended SIGNOFF PASS on
+2026-12-23 at 14:50. `--release` was not run on `signoff/dabtrim.toml` (a
+whole run, about 40 minutes); the one pending item above is what stands
+between it and a release.
