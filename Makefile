@@ -26,7 +26,7 @@ tone: deps streams merged
 	kill $$watcher; exit $$status
 
 unit: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # every configuration, each to its verdict, and fail if any fails
 # The drawn integrator's configuration runs beside the whole macro's, whose last runs leave
@@ -66,6 +66,11 @@ layout: deps
 merged: layout
 	$(SIGNOFF) extract signoff/integrator.toml integrator --out build/merged/extract
 	$(PYTHON) -m dabtrim.merge build/extracted/integrator.spice build/merged/integrator.spice
+
+# area by block: the drawn integrator from its GDS, the other blocks from their devices
+.PHONY: area
+area: layout
+	$(PYTHON) -m dabtrim.area --rst doc/area.rst
 
 doc/integrator_layout.png: layout
 	LAYOUT_GDS=build/gds/integrator.gds LAYOUT_PNG=$@ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py

@@ -57,7 +57,7 @@ rload lp lm 36
 .csparam supply={vdd}
 
 .control
-save v(a) v(b) v(xdut.gpp) v(xdut.gnp) v(xdut.gpm) v(xdut.gnm) v(outp) v(outm) v(lp) v(lm) v(vddp) v(vssp) v(sensp) v(sensm) i(vsp) i(vsa) i(lop) i(lom)
+save v(a) v(b) v(xdut.gpp) v(xdut.gnp) v(xdut.gpm) v(xdut.gnm) v(outp) v(outm) v(lp) v(lm) v(vddp) v(vssp) v(sensp) v(sensm) v(xdut.vnlevel) v(xdut.vplevel) i(vsp) i(vsa) i(lop) i(lom)
 let t1 = 2*tper
 let t2 = 4*tper
 let vh = supply/2
@@ -66,6 +66,7 @@ let tlast = t2 - 1n
 let ta8 = tper/2*(1 + (0.537 + 0.04)/supply)
 * idle runs at the shortest dead time (3 ns, fast_cold) and the load at the longest (8 ns, slow_hot)
 let tdead = 8n
+let tdead_short = 3n
 
 * idle: 50% duty
 tran 0.2n $&t2 0 1n uic
@@ -110,6 +111,26 @@ let vrail = v(vddp) - v(vssp)
 meas tran rail_min min vrail from=$&t1 to=$&t2
 meas tran rail_max max vrail from=$&t1 to=$&t2
 
+* switch stress, drain less source and drain less gate of the four switches
+let pp_ds = abs(v(outp) - v(vddp))
+meas tran pp_ds_8mw max pp_ds from=$&t1 to=$&t2
+let pp_dg = abs(v(outp) - v(xdut.gpp))
+meas tran pp_dg_8mw max pp_dg from=$&t1 to=$&t2
+let pm_ds = abs(v(outm) - v(vddp))
+meas tran pm_ds_8mw max pm_ds from=$&t1 to=$&t2
+let pm_dg = abs(v(outm) - v(xdut.gpm))
+meas tran pm_dg_8mw max pm_dg from=$&t1 to=$&t2
+let np_ds = abs(v(outp) - v(vssp))
+meas tran np_ds_8mw max np_ds from=$&t1 to=$&t2
+let np_dg = abs(v(outp) - v(xdut.gnp))
+meas tran np_dg_8mw max np_dg from=$&t1 to=$&t2
+let nm_ds = abs(v(outm) - v(vssp))
+meas tran nm_ds_8mw max nm_ds from=$&t1 to=$&t2
+let nm_dg = abs(v(outm) - v(xdut.gnm))
+meas tran nm_dg_8mw max nm_dg from=$&t1 to=$&t2
+let switch_peak_8mw = max(max(max(pp_ds_8mw, pp_dg_8mw), max(pm_ds_8mw, pm_dg_8mw)), max(max(np_ds_8mw, np_dg_8mw), max(nm_ds_8mw, nm_dg_8mw)))
+echo "switch_peak_8mw_v = $&switch_peak_8mw"
+
 * switch resistance mid-A and mid-B of the last period
 let tb = tper - ta8 - 2*tdead
 let tmida = 3*tper + tdead + ta8/2
@@ -125,16 +146,19 @@ meas tran ron_high_m find rhm at=$&tmidb
 let ron_worst = max(max(ron_high_p, ron_low_m), max(ron_low_p, ron_high_m))
 echo "ron_worst_ohm = $&ron_worst"
 
-* gate delays in the last period, from A or B at half swing to each switch gate at half swing
+* gate delays in the last period, from A or B at half swing to each switch gate a quarter of the
+* supply from its on rail, because in the dead time the gates rest on levels near threshold
 let tedge = 3*tper
-meas tran on_hp trig v(a) val=$&vh rise=1 td=$&tedge targ v(xdut.gpp) val=$&vh fall=1 td=$&tedge
-meas tran on_lm trig v(a) val=$&vh rise=1 td=$&tedge targ v(xdut.gnm) val=$&vh rise=1 td=$&tedge
-meas tran on_lp trig v(b) val=$&vh rise=1 td=$&tedge targ v(xdut.gnp) val=$&vh rise=1 td=$&tedge
-meas tran on_hm trig v(b) val=$&vh rise=1 td=$&tedge targ v(xdut.gpm) val=$&vh fall=1 td=$&tedge
-meas tran off_hp trig v(a) val=$&vh fall=1 td=$&tedge targ v(xdut.gpp) val=$&vh rise=1 td=$&tedge
-meas tran off_lm trig v(a) val=$&vh fall=1 td=$&tedge targ v(xdut.gnm) val=$&vh fall=1 td=$&tedge
-meas tran off_lp trig v(b) val=$&vh fall=1 td=$&tedge targ v(xdut.gnp) val=$&vh fall=1 td=$&tedge
-meas tran off_hm trig v(b) val=$&vh fall=1 td=$&tedge targ v(xdut.gpm) val=$&vh rise=1 td=$&tedge
+let vq = supply/4
+let vq3 = 3*supply/4
+meas tran on_hp trig v(a) val=$&vh rise=1 td=$&tedge targ v(xdut.gpp) val=$&vq fall=1 td=$&tedge
+meas tran on_lm trig v(a) val=$&vh rise=1 td=$&tedge targ v(xdut.gnm) val=$&vq3 rise=1 td=$&tedge
+meas tran on_lp trig v(b) val=$&vh rise=1 td=$&tedge targ v(xdut.gnp) val=$&vq3 rise=1 td=$&tedge
+meas tran on_hm trig v(b) val=$&vh rise=1 td=$&tedge targ v(xdut.gpm) val=$&vq fall=1 td=$&tedge
+meas tran off_hp trig v(a) val=$&vh fall=1 td=$&tedge targ v(xdut.gpp) val=$&vq rise=1 td=$&tedge
+meas tran off_lm trig v(a) val=$&vh fall=1 td=$&tedge targ v(xdut.gnm) val=$&vq3 fall=1 td=$&tedge
+meas tran off_lp trig v(b) val=$&vh fall=1 td=$&tedge targ v(xdut.gnp) val=$&vq3 fall=1 td=$&tedge
+meas tran off_hm trig v(b) val=$&vh fall=1 td=$&tedge targ v(xdut.gpm) val=$&vq rise=1 td=$&tedge
 let on_max = max(max(on_hp, on_lm), max(on_lp, on_hm))
 let on_min = min(min(on_hp, on_lm), min(on_lp, on_hm))
 let off_max = max(max(off_hp, off_lm), max(off_lp, off_hm))
@@ -145,6 +169,14 @@ let gate_off_ns = off_max*1e9
 echo "chain_skew_ns = $&skew"
 echo "gate_on_delay_ns = $&gate_on_ns"
 echo "gate_off_delay_ns = $&gate_off_ns"
+
+* dead-time gate levels, each against its own rail
+let level_n = v(xdut.vnlevel) - v(vssp)
+let level_p = v(vddp) - v(xdut.vplevel)
+meas tran level_n_min min level_n from=$&t1 to=$&t2
+meas tran level_n_max max level_n from=$&t1 to=$&t2
+meas tran level_p_min min level_p from=$&t1 to=$&t2
+meas tran level_p_max max level_p from=$&t1 to=$&t2
 
 * output edges: A rising drives OUTP up and OUTM down; A falling hands the load current to the body diodes
 meas tran outp_rise trig v(a) val=$&vh rise=1 td=$&tedge targ v(outp) val=$&vh rise=1 td=$&tedge
@@ -174,5 +206,37 @@ echo "sensm_fall_delay_ns = $&s4"
 let lower = (v(sensp) + v(sensm) - abs(v(sensp) - v(sensm)))/2
 meas tran sense_both_max max lower from=$&t1 to=$&t2
 echo "sense_both_high_max_v = $&sense_both_max"
+
+* 90% of full scale, 25 mA, at the shortest dead time
+let ta_full = tper/2*(1 + (0.9 + 0.06)/supply)
+alterparam ta = $&ta_full
+alterparam tdead = $&tdead_short
+alterparam vc0=0.9
+alterparam iload=25m
+reset
+tran 0.2n $&t2 0 1n uic
+let pp_ds = abs(v(outp) - v(vddp))
+meas tran pp_ds_full max pp_ds from=$&t1 to=$&t2
+let pp_dg = abs(v(outp) - v(xdut.gpp))
+meas tran pp_dg_full max pp_dg from=$&t1 to=$&t2
+let pm_ds = abs(v(outm) - v(vddp))
+meas tran pm_ds_full max pm_ds from=$&t1 to=$&t2
+let pm_dg = abs(v(outm) - v(xdut.gpm))
+meas tran pm_dg_full max pm_dg from=$&t1 to=$&t2
+let np_ds = abs(v(outp) - v(vssp))
+meas tran np_ds_full max np_ds from=$&t1 to=$&t2
+let np_dg = abs(v(outp) - v(xdut.gnp))
+meas tran np_dg_full max np_dg from=$&t1 to=$&t2
+let nm_ds = abs(v(outm) - v(vssp))
+meas tran nm_ds_full max nm_ds from=$&t1 to=$&t2
+let nm_dg = abs(v(outm) - v(xdut.gnm))
+meas tran nm_dg_full max nm_dg from=$&t1 to=$&t2
+let switch_peak_full = max(max(max(pp_ds_full, pp_dg_full), max(pm_ds_full, pm_dg_full)), max(max(np_ds_full, np_dg_full), max(nm_ds_full, nm_dg_full)))
+let vload = v(lp) - v(lm)
+meas tran vload_full avg vload from=$&t1 to=$&t2
+let vrail = v(vddp) - v(vssp)
+meas tran rail_min_full min vrail from=$&t1 to=$&t2
+meas tran rail_max_full max vrail from=$&t1 to=$&t2
+echo "switch_peak_full_v = $&switch_peak_full"
 .endc
 .end

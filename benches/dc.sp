@@ -10,9 +10,10 @@ vsupply supply 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outm)
+save v(outp) v(outm) v(xdut.intp) v(xdut.intm) v(xdut.vgp) v(xdut.vgm)
 tran 5n 62u
 let bridge = v(outp) - v(outm)
-wrdata dc.dat bridge
+let stored = (v(xdut.intm) - v(xdut.vgp)) - (v(xdut.intp) - v(xdut.vgm))
+wrdata dc.dat bridge stored
 .endc
 .end

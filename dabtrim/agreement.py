@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CARRIER_PERIOD, CLOCK_HZ
-from .measure import balanced_average, pairs_per_period
+from . import CARRIER_PERIOD
+from .fullloop import quiet_window
+from .measure import balanced_average, pairs_per_period, stream_mean
 from .session import Session, supervised
 from .stream import modulate, pwl_points, schedule, write_source
 from .trim import collect_file, fork_run
@@ -29,14 +30,17 @@ FULL_SCALE = 0.9
 # The transistors run one transient, as the dc bench does: density 0.25 from the settled start,
 # then 0.75 from STEP_AT. At slow_cold the operating point from the settled start at 0.75 fails
 # (gmin and source stepping) and the bridge stays latched high, while the start at 0.25 holds
-# at every corner. Each window takes off the charge that it leaves on C1. On a 62 us run at tt,
-# 5-period windows of the 0.75 stream from 7 us after the step on read within 1.7 mV of one
-# another against their stream (doc/ci_time.rst).
-LOW_START = 3.4 * US
+# at every corner. Each window takes off the charge that it leaves on C1, and is the first
+# with quiet ends (dabtrim.fullloop.window_starts) within a carrier period of its planned
+# start. On 62 us runs of this transient at tt and slow_cold, 5-period windows with quiet ends
+# read within 0.2 mV of one another from 2 us after the settled start on, and within 0.4 mV
+# from 8 us after the step on, against 2.9 mV with any ends (doc/ci_time.rst).
+LOW_START = 2.6 * US
 STEP_AT = 12.8 * US
 HIGH_START = STEP_AT + 8 * US
 PERIODS = 5
-STOP = HIGH_START + PERIODS * CARRIER_PERIOD + 0.2 * US
+SEARCH = CARRIER_PERIOD
+STOP = HIGH_START + SEARCH + PERIODS * CARRIER_PERIOD + 0.2 * US
 WINDOWS = {0.25: LOW_START, 0.75: HIGH_START}
 STEP = "5n"
 STATE = ["v(xdut.intp)", "v(xdut.intm)", "v(xdut.vgp)", "v(xdut.vgm)"]
@@ -51,16 +55,6 @@ MODEL_STOP = (MODEL_START + MODEL_PERIODS + 1) * CARRIER_PERIOD
 
 def stream_bits(density, stop, seed=SEED):
     return modulate(schedule(stop, [(0, density)]), seed)
-
-
-def stream_mean(bits, start, stop, clock=CLOCK_HZ):
-    """Share of the time from start to stop that the stream is high, partial bits counted."""
-    bits = np.asarray(bits, dtype=float)
-    if not 0 <= start < stop <= len(bits) / clock:
-        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the stream")
-    edges = np.arange(len(bits) + 1) / clock
-    overlap = np.clip(np.minimum(edges[1:], stop) - np.maximum(edges[:-1], start), 0, None)
-    return float(np.sum(overlap * bits) / (stop - start))
 
 
 def window_error(average, bits, start, stop, reference=FULL_SCALE):
@@ -96,8 +90,22 @@ def deck(header, netlist, density, stream):
     return "\n".join(lines) + "\n"
 
 
+def transistor_windows(table, bits, time_constant):
+    """Start, bridge average and its error against the stream of each density's window."""
+    found = []
+    for density in DENSITIES:
+        start = quiet_window(table["scale"], table["bridge"], bits, WINDOWS[density], PERIODS, SEARCH)
+        least, _ = pairs_per_period(table["scale"], table["bridge"], 0.0, start, PERIODS)
+        if least < 1:
+            raise MeasureError(f"the bridge stopped switching in the window at density {density:g}: the loop has lost lock")
+        average = balanced_average(table["scale"], table["bridge"], table["stored"], start, PERIODS, time_constant,
+                                   multiple=1)
+        found.append((start, average, window_error(average, bits, start, start + PERIODS * CARRIER_PERIOD)))
+    return found
+
+
 def transistor_run(place, header, netlist, bits, time_constant, step):
-    """Bridge averages of both windows of the step run, each with its error against the stream."""
+    """The step run's windows (transistor_windows)."""
     place = Path(place)
     stream = place / "stream.inc"
     write_source(stream, "vdinbits", "dinbits", pwl_points(bits))
@@ -109,17 +117,7 @@ def transistor_run(place, header, netlist, bits, time_constant, step):
                  "let stored = (v(xdut.intm) - v(xdut.vgp)) - (v(xdut.intp) - v(xdut.vgm))",
                  "wrdata window.dat bridge stored"]:
         simulator.command(line)
-    table = read_table(place / "window.dat", ["bridge", "stored"])
-    found = []
-    for density in DENSITIES:
-        start = WINDOWS[density]
-        least, _ = pairs_per_period(table["scale"], table["bridge"], 0.0, start, PERIODS)
-        if least < 1:
-            raise MeasureError(f"the bridge stopped switching in the window at density {density:g}: the loop has lost lock")
-        average = balanced_average(table["scale"], table["bridge"], table["stored"], start, PERIODS, time_constant,
-                                   multiple=1)
-        found.append((average, window_error(average, bits, start, start + PERIODS * CARRIER_PERIOD)))
-    return found
+    return transistor_windows(read_table(place / "window.dat", ["bridge", "stored"]), bits, time_constant)
 
 
 def run(folder, header, netlist, step=STEP):
@@ -135,7 +133,7 @@ def run(folder, header, netlist, step=STEP):
     # the transistors in a process of their own while the model runs
     def produce():
         found = transistor_run(folder / "transistors", header, netlist, step_stream, time_constant, step)
-        return " ".join(f"{average!r} {error!r}" for average, error in found)
+        return " ".join(f"{start!r} {average!r} {error!r}" for start, average, error in found)
     pipe = fork_run(folder, "transistors", produce)
 
     models = []
@@ -150,15 +148,18 @@ def run(folder, header, netlist, step=STEP):
                        [window_error(value, streams[density], first, last) for value, first, last in halves]))
 
     words = [float(word) for word in collect_file(folder, "transistors", pipe).split()]
-    transistors = [(words[index], words[index + 1]) for index in range(0, len(words), 2)]
-    per_density, worst = agreement([error for _, error in transistors], [error for _, error, _ in models])
+    if len(words) != 3 * len(DENSITIES):
+        raise MeasureError(f"the transistor run gave {len(words)} numbers, not {3 * len(DENSITIES)}")
+    transistors = [tuple(words[index:index + 3]) for index in range(0, len(words), 3)]
+    per_density, worst = agreement([error for _, _, error in transistors], [error for _, error, _ in models])
     return {"transistors": transistors, "models": models, "per_density": per_density, "worst": worst}
 
 
 def report(result):
-    for density, (average, error), (model, model_error, earlier), figure in zip(
+    for density, (start, average, error), (model, model_error, earlier), figure in zip(
             DENSITIES, result["transistors"], result["models"], result["per_density"]):
         label = f"{round(density * 100)}"
+        print_figure(f"transistor_{label}_start_us", start * 1e6)
         print_figure(f"transistor_{label}_v", average)
         print_figure(f"transistor_{label}_error_mv", error * 1e3)
         print_figure(f"model_{label}_v", model)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import BEAT_PERIODS, CARRIER_PERIOD
+from . import BEAT_PERIODS, CARRIER_PERIOD, CLOCK_HZ
 from .waveform import MeasureError
 
 
@@ -70,6 +70,16 @@ def _corrected_average(time, values, state, start, periods, time_constant, perio
     stop = start + periods * period
     stored = np.interp(stop, time, state) - np.interp(start, time, state)
     return float(average - time_constant * stored / (stop - start))
+
+
+def stream_mean(bits, start, stop, clock=CLOCK_HZ):
+    """Share of the time from start to stop that the stream is high, partial bits counted."""
+    bits = np.asarray(bits, dtype=float)
+    if not 0 <= start < stop <= len(bits) / clock:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the stream")
+    edges = np.arange(len(bits) + 1) / clock
+    overlap = np.clip(np.minimum(edges[1:], stop) - np.maximum(edges[:-1], start), 0, None)
+    return float(np.sum(overlap * bits) / (stop - start))
 
 
 def edges(time, values, threshold):

@@ -5,7 +5,8 @@
 Builds $SIGNOFF_DIR/run.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the
 netlist part of benches/BENCH.sp (its includes read in), runs the deck's
 control lines through dabtrim.session, whose transients get past a collapsed
-timestep, and prints the figures of dabtrim.fullloop.
+timestep, and prints the figures of dabtrim.fullloop. The dc bench first
+takes the corner's Rfb C1 from the passives block deck.
 """
 
 import os
@@ -13,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import fullloop
+from . import blocks, fullloop
 from .session import TRAN, Session, supervised
 from .waveform import MeasureError, command
 
@@ -65,6 +66,21 @@ def simulate(folder, bench, header, netlist):
         session.command(line)
 
 
+def feedback_time_constant(folder, header, netlist):
+    """Rfb C1 of the integrator at the corner, from the block deck that gives the model its passives."""
+    dac_p, dac_m, passives = blocks.passive_parts(Path(netlist).read_text())
+    place = Path(folder) / "passives"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "passives.inc").write_text(passives)
+    text = blocks.deck_text("passives", header, netlist).replace("{dacp}", dac_p).replace("{dacm}", dac_m)
+    values = blocks.run_deck(folder, "passives", text, ["rfb_ohm", "c1_f"])
+    for name in ("rfb_ohm", "c1_f"):
+        low, high = blocks.SANE[name]
+        if not low <= values[name] <= high:
+            raise MeasureError(f"{name} = {values[name]:.4g} is outside {low:g} to {high:g}")
+    return values["rfb_ohm"] * values["c1_f"]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ("dc", "idle", "power", "fullscale", "tone"):
@@ -74,8 +90,11 @@ def main(argv=None):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     def bench():
+        arguments = [argv[0], folder]
+        if argv[0] == "dc":
+            arguments += ["--feedback-rc", repr(feedback_time_constant(folder, header, netlist))]
         simulate(Path(folder), argv[0], header, netlist)
-        return fullloop.main([argv[0], folder])
+        return fullloop.main(arguments)
 
     return supervised(bench, folder)
 

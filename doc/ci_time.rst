@@ -208,6 +208,71 @@ These comparisons ran on Magic's extraction. The merged netlist that CI
 simulates draws its mismatch differently, so its samples are not the same
 draws.
 
+DC windows
+----------
+
+The dc bench takes off the charge left on C1 in both of its 13-period
+windows, with Rfb C1 read by the model's passives deck at the corner being
+run, and judges each window against the stream's own mean over it. Each
+window opens at the first bit middle from 5 us after the settled start or
+the step on whose two ends sit on one stream level, after a bit of that
+level, and 60 ns or more from every bridge edge (design notes). Every later
+window of that kind up to the end of its half is read too, and the largest
+move of gain_error among them is printed as gain_settling_pct. Windows from
+1 us after the settled start or the step on move gain_error by at most
+0.023 %, so the figure has settled to well within 0.1 % of full scale at every
+corner. Runs of 2026-12-23 on the merged extraction of the integrator, three
+at a time beside other simulations, tt, slow_cold and slow_hot from 15:33 and
+fast_cold from 15:41:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rfb C1
+     - gain_error
+     - gain_settling_pct
+     - Windows from 1 us on
+     - dc_overshoot
+     - Wall time
+   * - tt
+     - 4.01 us
+     - 0.529 %
+     - 0.007 %
+     - 0.514 to 0.535 %
+     - 12.7 %
+     - 5.0 min
+   * - slow_cold
+     - 4.83 us
+     - 0.479 %
+     - 0.013 %
+     - 0.463 to 0.492 %
+     - 14.6 %
+     - 5.5 min
+   * - slow_hot
+     - 4.89 us
+     - 0.567 %
+     - 0.009 %
+     - 0.543 to 0.576 %
+     - 14.8 %
+     - 5.4 min
+   * - fast_cold
+     - 3.24 us
+     - 0.510 %
+     - 0.003 %
+     - 0.504 to 0.511 %
+     - 15.7 %
+     - 7.8 min
+
+The plain windows of the same transients read 1.275, 1.726, 1.800 and
+0.391 % against the nominal densities. The transient is the one that the
+bench ran before, with four more nodes saved, the passives deck adds 2 to
+8 s and the windows take under a second, so the wall times above follow the
+machine's load (the same transient at tt took 4.3 minutes at 15:18).
+dc_overshoot is still read from the plain per-period averages, but now
+against the corrected levels, where those averages end up, so it reads 0.9
+to 2.9 % higher than before (10.8, 11.9, 11.9 and 14.8 %).
+
 Tone frequency
 --------------
 
@@ -270,14 +335,25 @@ machine at the time):
      - 140 s
      - 1 to 9
 
-The agreement bench's 0.75 window is read 8 us after the step from 0.25,
-with the charge left on C1 taken off. On one 62 us run of the dc deck at tt
-with the step moved to 12.8 us, 5-period windows of the 0.75 stream, each
-against its own stream, read -1.4 to -2.9 mV from 7 us after the step on,
-and -4.7 mV at 4.7 us after it. 13-period windows from 2.2 us after the step
-on read -2.28 to -2.81 mV, within 0.53 mV of each other (0.06 % of full
-scale), while the plain averages of the same windows read up to 44 mV high.
-The agreement row's 1 % of full scale is 9 mV.
+The agreement bench reads its transistor windows as the dc bench does, with
+the charge left on C1 taken off and quiet ends, each at the first such start
+within one carrier period of its planned one (2.6 us after the settled start,
+and 8 us after the step at 12.8 us), so its transient now runs 30.6 us. We
+ran that transient on to 62 us at tt and slow_cold on 2026-12-23 at 15:27.
+5-period windows with quiet ends read within 0.2 mV of one another from 2 us
+after the settled start on, and within 0.34 and 0.37 mV from 8 us after the
+step on (-2.60 to -2.94 mV and -2.15 to -2.52 mV against their stream), so no
+settling tail is left in either point. 5-period windows with any ends read
+from -1.3 to -4.2 mV over the same span, and the old fixed 0.75 window read
+-1.65 and -0.98 mV. The agreement row's 1 % of full scale is 9 mV. The
+model has no C1 voltage to take off, but run to 546 carrier periods with the
+block parameters of the agreement runs at tt and slow_cold, its 130-period
+windows from period 26 on (where the bench reads it) came within 0.45 mV of
+one another with no trend, so its point carries no tail either. With these windows the bench read error_pct_fs of 0.208, 0.107,
+0.202 and 0.228 % at tt, slow_cold, slow_hot and fast_cold (2026-12-23 from
+15:39, 15:52, 15:59 and 16:23, 5.5, 6.0, 5.5 and 4.5 minutes), against 0.087,
+0.052, 0.060 and 0.101 % in the clean-clone CI run of 13:34, because the 0.75 point no longer sits on a
+window end that happened to read near the model.
 
 Longer runs outside CI, on 2026-12-23: ``make tester`` (32 samples, three
 trim windows each at a 1 ns step) took 2174 s on the eight cores beside the

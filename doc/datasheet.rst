@@ -109,7 +109,7 @@ the limits that the design holds to rather than measured breakdowns.
      - Note
    * - Bridge switch drain-source and drain-gate voltage
      - 1.8 V
-     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output one body-diode drop past its rail, so at 1.32 V the switches see up to 1.69 V (rows switch_voltage and switch_voltage_fullscale).
+     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output past its rail. Each switch gate then rests just below threshold, so the switch pulled past its rail conducts in reverse through its channel and the off switch sees at most 1.57 V at 1.32 V in the schematic runs of the bridge (rows switch_voltage and switch_voltage_fullscale).
    * - VDDA, VDDP
      - 1.32 V
      - the top of the operating range, the highest supply simulated
@@ -194,6 +194,14 @@ given under the trim procedure below, and the drawn first integrator
 follows.
 
 .. image:: integrator_layout.png
+
+Area
+----
+
+.. include:: area.rst
+
+The bridge's share is mostly its switches and the VDDP bank, 800 pF of
+PMOS gate capacitance (0.065 mm2 of gate).
 
 Application notes
 -----------------

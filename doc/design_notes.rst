@@ -245,7 +245,7 @@ DAC nodes follow DIN's level against VDDA
 Bridge layout
    The bridge is not drawn yet. Its low-side NMOS switches go in a p+ ring
    on VSSP and its high-side PMOS in an n-well ring on VDDP, with the
-   Schottky clamps inside the rings. Its rings stay at least 300 um from the
+   dead-time level replicas and the MOS bank inside the rings. Its rings stay at least 300 um from the
    integrator's, the length of the feedback taps that the wire loads assume. VSSP and VSSA meet only at the pins, so
    the dead-time substrate current returns through VSSP and not under the
    front end.
@@ -408,3 +408,214 @@ Model step against the comparator delay
    5.7 ns, under the 6.1 ns step of 8 steps a bit, so model_thd stopped
    there. The model now takes 16 steps a bit (3.05 ns). On the hand-written
    parameters 8 and 16 steps gave THD within 0.01 dB.
+
+
+Bridge without output clamps
+----------------------------
+
+Off switch saw 1.83 to 1.89 V without the clamps
+   With the schottky_nbl1 clamps removed, the bridge bench at fast_cold read a
+   peak drain-source voltage of 1.834 V at 8 mW and 1.886 V at 25 mA (90% of
+   full scale, 3 ns dead time), against 1.661 V and 1.699 V with the clamps.
+   The worst switch is the OUTP high side while the OUTP low side's body diode
+   carries the load current below VSSP, and the OUTM low side in the mirror
+   case. A device sweep of the 900 um low-side switch at fast_cold shows why a
+   static gate level cannot fix it cheaply. With its gate at 0.2 V the switch
+   carries 25 mA in reverse at about 0.33 V but leaks 28 uA at 1.32 V.
+   Raising it to 0.3 V takes 80 mV off the drop and multiplies the leakage by
+   18. We therefore keep the gates near threshold only in the dead time
+   (attempt 1 below), which needed no second attempt.
+
+Attempt 1, dead-time gate levels (met)
+   Each switch gate now has three states: driven on in its own phase, held
+   hard off in the other phase, and parked on a level just below threshold in
+   the dead time. The level comes from a diode-connected replica of the switch
+   at about 0.5 uA/um (10 um NMOS and 20 um PMOS, each fed through 172 kohm of
+   rppd), decoupled by 60 pF of MOS capacitance. A NOR of A and B marks the
+   dead time, and its transmission gates let go one stage before the hold-off
+   devices, which come from the other phase's high-side chain one stage ahead
+   of the other phase's switch. A switch that the load current pulls past its
+   rail then conducts in reverse through its own channel. Bridge bench,
+   2026-12-23 15:28 UTC, schematic: the switch peak reads 1.521 / 1.587 V at
+   fast_cold (8 mW / 25 mA), 1.448 / 1.495 V at tt, 1.346 / 1.380 V at
+   slow_hot and 1.326 / 1.381 V at slow_cold. The levels sit 0.33 to 0.49 V
+   from their rails. The bridge's own efficiency falls from 91.15% to 89.79%
+   at fast_cold, because both gates of a side sit near threshold for the dead
+   time.
+
+Sense buffers misread the parked gate
+   The sense buffers read the high-side gates, and a gate parked on its level
+   (0.6 V at slow_cold) sits near the sense inverter's threshold. SENSP fell
+   7.6 ns late at slow_hot and both sense outputs were high together at
+   slow_cold. The buffers now read the drive that turns the high-side gate on
+   (the fourth stage of the chain) through one more minimum inverter. Sense
+   delays are 0.31 ns at fast_cold, 0.44 ns at tt and 0.64 ns at slow_hot,
+   30 to 50 ps earlier than before.
+
+High-side gates crept onto their level at slow corners
+   A PMOS pass device alone pulls the high-side gate up from VSSP with only
+   the level (0.63 V at slow_cold) as its drive, so the gate took 4.8 ns to
+   leave the on state at slow_cold and the idle current rose by 50 uA. Each
+   level now connects through a transmission gate, and the slowest gate
+   leaves its on state in 0.75 ns at slow_cold.
+
+Whole macro without the clamps
+   Power, fullscale and idle were run on the dead-time levels with the MIM
+   VDDP bank still in place (2026-12-23, extracted integrator, other blocks
+   schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - switch_voltage (V)
+        - switch_voltage_fullscale (V)
+        - efficiency (%)
+        - one_pulse_per_period
+        - VDDP excursion, power / fullscale (%)
+      * - tt
+        - 1.444
+        - 1.485
+        - 89.35
+        - 1
+        - 3.25 / 3.62
+      * - slow_cold
+        - 1.332
+        - 1.332
+        - 89.59
+        - 1
+        - 2.98 / 4.25
+      * - slow_hot
+        - 1.364
+        - 1.372
+        - 88.65
+        - 1
+        - 2.83 / 4.18
+      * - fast_cold
+        - 1.517
+        - 1.568
+        - 89.34
+        - 1
+        - 2.93 / 3.27
+
+   Power ran from 15:30 to 15:36 UTC and fullscale from 15:37 to 15:42 UTC.
+   The idle bench at tt (15:51 UTC) read 312.7 uA.
+
+VDDP bank
+---------
+
+MIM bank sized for the clamps
+   The VDDP bank was 12 plain and 12 damped MIM units of 180 x 180 um
+   (1.17 nF, 0.78 mm2), partly to feed the clamps' 10 pF a side. Without the
+   clamps the bank is 400 pF of PMOS gate capacitance across the rail and
+   400 pF more through 2.2 ohm of rppd, which matches the 1 nH pins against
+   the plain half. PMOS in inversion gives 12.3 fF/um2 against 1.5 fF/um2 for
+   MIM. On the bridge bench (2026-12-23 15:42 to 15:46 UTC) 300 + 300 pF let
+   the rail dip 8.3% at slow_cold and 25 mA and 200 + 200 pF dipped 7.1% at
+   fast_cold, where 400 + 400 pF gave 7.0% and 4.8%, about what the MIM bank
+   gave (7.4% and 4.3%).
+
+   The kit's PSP model includes gate tunnelling (swigate = 1 in the sg13_lv
+   parameters). A PMOS with a 2 um gate and 1.2 V across it draws 79 pA/um2 at
+   tt and 27 C and 95 pA/um2 at 70 C, about a fifth of an NMOS gate (398
+   pA/um2 at tt), which is why the bank is PMOS. Over the bank's 65040 um2 of
+   gate that is 5.2 uA at tt and 6.2 uA at 70 C (9.0 uA at 1.32 V and 70 C,
+   18.2 uA at fast_cold, 1.4 uA at slow_hot).
+
+   In the whole macro the VDDP excursion grew from 2.8 to 4.3% with the MIM
+   bank to 3.8 to 5.7% with the MOS bank, and VREF's from 0.3 to 0.5% to 1.9
+   to 2.6%, all inside 10%. The MIM bank's bottom-plate loads (2 x 58 pF to
+   VSSA) are gone with it. The MOS bank's n-well is counted as 9 pF to VSSP.
+   The idle current at tt rose from 312.7 to 318.3 uA, about the bank's gate
+   current.
+
+Whole macro on the final bridge
+   Final netlist (dead-time levels, MOS bank, wire loads on the new nets),
+   2026-12-23, extracted integrator, other blocks schematic. Power ran from
+   16:23 to 16:36 UTC, fullscale from 16:42 to 16:57 UTC and idle at tt
+   ended at 16:47 UTC (318.3 uA).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - switch_voltage (V)
+        - switch_voltage_fullscale (V)
+        - efficiency (%)
+        - one_pulse_per_period
+        - VDDP / VDDA / VREF excursion, worst of power and fullscale (%)
+      * - tt
+        - 1.446
+        - 1.486
+        - 89.23
+        - 1
+        - 4.54 / 0.72 / 2.57
+      * - slow_cold
+        - 1.321
+        - 1.333
+        - 89.48
+        - 1
+        - 5.70 / 0.73 / 2.38
+      * - slow_hot
+        - 1.346
+        - 1.372
+        - 88.74
+        - 1
+        - 5.65 / 0.70 / 2.28
+      * - fast_cold
+        - 1.517
+        - 1.567
+        - 88.98
+        - 1
+        - 4.95 / 0.76 / 2.45
+
+
+DC windows
+----------
+
+DC gain read on the step's settling tail
+   The dc bench read gain_error from plain 13-period averages 10 us after the
+   settled start and 10 us after the step from density 0.25 to 0.75, against
+   the nominal densities. Both windows still carried the charge that the loop
+   was moving onto C1, and the stream's own mean in a 13-period window is a few
+   tenths of a percent off its density. On the same 62 us transients (merged
+   extraction of the integrator, runs of 2026-12-23 from 15:18) the old reading
+   gave 1.275, 1.726, 1.800 and 0.391 % at tt, slow_cold, slow_hot and
+   fast_cold. Each window now takes off Rfb C1 times the change of the C1
+   voltage over the window, with Rfb and C1 read by the model's passives deck
+   at the corner being run (4.01, 4.83, 4.89 and 3.24 us), and is judged
+   against the stream's own mean over the same span. The figure reads 0.529,
+   0.479, 0.567 and 0.510 %. Corrected windows read the same from about 1 us
+   after the settled start or the step on, so no longer settling was needed.
+
+Window ends that meet the stream's path delay
+   With the C1 charge taken off, 13-period windows one carrier period apart
+   still scattered by 0.31 to 0.44 mV (standard deviation) about a flat mean,
+   and by up to 2.7 mV from end to end. The stream reaches the integrator
+   about 5 ns after the bit edge that the stream mean counts (the scatter is
+   least when the mean is taken 4 to 6 ns late at tt), so a window whose two
+   ends fall on different bit levels reads up to 5 ns of the difference
+   wrongly. Ends within 60 ns of a bridge edge add more, because the
+   correction reads C1 while the virtual grounds step. A window now starts
+   at the first bit middle from its planned start on whose two ends lie on
+   the same stream level, each after a bit of that level too, and 60 ns or
+   more from every bridge edge. Such windows scatter by 0.01 to 0.09 mV
+   (0.04 to 0.28 mV end to end) at the four corners.
+
+Agreement window on the window-end scatter
+   The agreement bench's 5-period windows carry the same end error, five
+   times larger in a window of a third of the length. On its own step
+   transient run to 62 us at tt and slow_cold, its 0.75 window 8 us after the
+   step read -1.65 and -0.98 mV against the stream, while windows with quiet
+   ends from there on read -2.60 to -2.94 and -2.15 to -2.52 mV, and plain
+   5-period windows read anywhere from -1.3 to -4.2 mV. There was no
+   settling tail left 8 us after the step with the C1 correction. Both
+   windows now take the first start with quiet ends within one carrier
+   period of their planned start (2.6 us and 20.8 us), and the 0.75 window
+   reads -2.87 and -2.42 mV. The transient runs 1.6 us longer (30.6 us).
+   With these windows the agreement bench read error_pct_fs of 0.208, 0.107,
+   0.202 and 0.228 % at tt, slow_cold, slow_hot and fast_cold (2026-12-23,
+   15:39 to 16:29), against 0.087, 0.052, 0.060 and 0.101 % in the
+   clean-clone CI run of 13:34. The model's own point carries no tail:
+   its 130-period windows from period 26 on, over 546 periods at tt and
+   slow_cold, came within 0.45 mV of one another with no trend.

@@ -161,8 +161,10 @@ and CI record. Its findings and what became of them:
      - An off bridge switch saw about 2.0 V in the dead time at fast_cold,
        against the process specification's minimum NMOS BVDSS of 2.0 V.
      - high
-     - Schottky clamps from each output to VDDP and from VSSP to each
-       output, and the quiet VDDP above. The rows switch_voltage and
+     - First Schottky clamps, which were outside the specification's
+       devices (E2) and are gone. Each switch gate now rests just below
+       threshold in the dead time, so the switch pulled past its rail
+       conducts through its channel. The rows switch_voltage and
        switch_voltage_fullscale hold the peak drain-source and drain-gate
        voltage of the four switches under 1.8 V.
      - power and fullscale at every corner
@@ -246,8 +248,17 @@ whole-macro runs at tt. Its findings and what became of them so far:
      - The bridge's clamps are Schottky diodes, outside the specification's
        device list.
      - high
-     - Open.
-     - power and fullscale at every corner
+     - Gone. Each switch gate has three states: driven on in its own
+       phase, held hard off in the other, and parked in the dead time on a
+       level just below threshold from a diode-connected replica of the
+       switch. The switch that the load current pulls past its rail then
+       conducts in reverse through its channel. The first attempt held the
+       switch voltage at 1.32 to 1.52 V (8 mW) and 1.33 to 1.57 V (0.95)
+       over the corners in schematic runs of the bridge, with efficiency
+       88.7 to 89.5 %. ``tests/test_devices.py`` fails on any device
+       outside the specification's list, and its planted case in
+       tests/cases/ must fail.
+     - power and fullscale at every corner; ``tests/test_devices.py``
    * - E3
      - The integrator bench found a false operating point at the ss_bcs_cold
        crossing, and its guard read only OTA1's outputs.
@@ -261,12 +272,27 @@ whole-macro runs at tt. Its findings and what became of them so far:
    * - E4
      - The VDDP decoupling is 1.17 nF of MIM, most of the macro's area.
      - medium
-     - Open.
+     - Sized again without the clamps: 400 pF of PMOS gate capacitance
+       across VDDP and 400 pF through 2.2 ohm of rppd, 0.065 mm2 of gate
+       against 0.78 mm2 of MIM. PMOS because its gate current is a fifth
+       of an NMOS gate's (the kit's model includes gate tunnelling), about
+       5 uA at tt, which the idle bench counts. Every rail stays within
+       5.7 % of its pin in power and fullscale. The area by block is in
+       doc/area.rst (``make area``).
      - power and fullscale rail excursions; idle
    * - E5
      - gain_error is read 10 us after a full-scale density step, while the
        loop still settles, and against the nominal density.
      - medium
-     - Open.
-     - dc bench at every corner
+     - Each gain window takes off the charge left on C1 with the Rfb C1 of
+       the corner being run, read by the model's passives deck, and is
+       judged against the stream's own mean over it. Its ends sit on one
+       stream level and clear of the bridge edges, because the stream
+       reaches the integrator about 5 ns after the bit edge. Later windows
+       of the same run move gain_error by at most 0.023 % (0.48 to 0.57 %
+       against 0.39 to 1.80 % before). The agreement bench's transistor
+       windows follow the same rule. dc_overshoot still reads the plain
+       per-period averages.
+     - dc bench at every corner, its gain_settling_pct figure;
+       doc/ci_time.rst (DC windows); ``tests/test_fullloop.py``
 

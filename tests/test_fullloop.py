@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dabtrim import CARRIER_PERIOD
-from dabtrim.fullloop import (DC, FULLSCALE, PACKAGE_COLUMNS, POWER, TONE, dc_figures, fullscale_figures, main, package_figures,
-                              power_figures, tone_figures, write_streams)
+from dabtrim import CARRIER_PERIOD, CLOCK_HZ
+from dabtrim.fullloop import (DC, FULLSCALE, PACKAGE_COLUMNS, POWER, TONE, dc_figures, dc_settling, fullscale_figures, main,
+                              package_figures, plan_bits, power_figures, tone_figures, window_starts, write_streams)
+from dabtrim.measure import stream_mean
 from dabtrim.waveform import MeasureError
 
 
@@ -23,34 +24,154 @@ def bridge_wave(stop, levels, supply=1.2, edge=1e-9):
     return time, wave
 
 
-def test_dc_gain_error_from_averages():
-    (_, low_density), (switch, high_density) = DC["segments"]
-    # Ideal -0.45 and +0.45 V with a gain 2% high and a 3 mV offset.
-    time, wave = bridge_wave(DC["stop"], [(0, -0.459 + 0.003), (switch, 0.459 + 0.003)])
-    figures = dc_figures({"scale": time, "bridge": wave}, 0.9)
-    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.05)
-    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.1)
+# An irregular pattern, so some windows have quiet ends on the same level (13 periods hold
+# 425.984 bits, which a four-bit pattern never allows).
+LOW_PATTERN = [1, 1, 0, 0, 0, 0, 0, 0]
+HIGH_PATTERN = [0, 0, 1, 1, 1, 1, 1, 1]
+RC = 4e-6
+
+
+def dc_bits():
+    (_, _), (switch, _) = DC["segments"]
+    count, step = int(round(DC["stop"] * CLOCK_HZ)), int(round(switch * CLOCK_HZ))
+    return np.array([(LOW_PATTERN if index < step else HIGH_PATTERN)[index % 8] for index in range(count)], dtype=np.int8)
+
+
+def dc_table(levels, tail=None, stored=None):
+    """Bridge PWM with the averages of levels on a 10 ns grid; tail(t) is added to the
+    bridge and stored(t) gives the C1 column (zero by default)."""
+    time, wave = bridge_wave(DC["stop"], levels)
+    grid = np.union1d(time, np.linspace(0, DC["stop"], 6201))
+    grid = grid[grid <= DC["stop"] + 1e-12]
+    bridge = np.interp(grid, time, wave) + (tail(grid) if tail else 0)
+    return {"scale": grid, "bridge": bridge, "stored": stored(grid) if stored else np.zeros_like(grid)}
+
+
+def ideal_span(bits, figures):
+    means = [stream_mean(bits, figures[f"{half}_start_us"] * 1e-6, figures[f"{half}_start_us"] * 1e-6 + 13 * CARRIER_PERIOD)
+             for half in ("low", "high")]
+    return 0.9 * 2 * (means[1] - means[0])
+
+
+def test_dc_gain_error_against_the_stream():
+    (_, _), (switch, _) = DC["segments"]
+    bits = dc_bits()
+    # 2% more than the +-0.45 V that density 0.25 and 0.75 ask for, and 3 mV of offset
+    table = dc_table([(0, -0.459 + 0.003), (switch, 0.459 + 0.003)])
+    figures = dc_figures(table, 0.9, RC, bits)
+    expected = abs(0.918 / ideal_span(bits, figures) - 1) * 100
+    # the windows' own stream is a few tenths of a percent off the nominal densities
+    assert abs(expected - 2.0) > 0.2
+    assert figures["gain_error_pct"] == pytest.approx(expected, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.3)
+    assert figures["low_start_us"] >= DC["windows"][0][0] * 1e6
+    assert figures["high_start_us"] >= DC["windows"][1][0] * 1e6
+    assert figures["gain_settling_pct"] < 0.01
+
+
+def test_dc_takes_off_the_charge_left_on_c1():
+    (_, _), (switch, _) = DC["segments"]
+    bits = dc_bits()
+
+    # The loop settles through C1: the bridge carries Rfb C1 ds/dt while the state s decays.
+    def state(time):
+        return 0.05 * np.exp(-time / 7e-6) + np.where(time > switch, -0.08 * np.exp(-(time - switch) / 7e-6), 0)
+
+    def tail(time):
+        return RC * np.gradient(state(time), time)
+
+    table = dc_table([(0, -0.45), (switch, 0.45)], tail, state)
+    plain = dc_figures(table, 0.9, RC, bits)
+    expected = abs(0.9 / ideal_span(bits, plain) - 1) * 100
+    assert plain["gain_error_pct"] == pytest.approx(expected, abs=0.01)
+    assert plain["gain_settling_pct"] < 0.01
+    # half the corner's Rfb C1 leaves half the charge in, several tenths of a percent
+    assert abs(dc_figures(table, 0.9, RC / 2, bits)["gain_error_pct"] - expected) > 0.3
+
+
+def test_dc_settling_shows_a_tail_that_c1_does_not_carry():
+    (_, _), (switch, _) = DC["segments"]
+    bits = dc_bits()
+    table = dc_table([(0, -0.45), (switch, 0.45)], lambda time: np.where(time > switch, 0.05 * np.exp(-(time - switch) / 4e-6), 0))
+    figures = dc_figures(table, 0.9, RC, bits)
+    assert figures["gain_settling_pct"] > 0.1
+    rows = dc_settling(table, 0.9, RC, bits, lead=0.0)
+    high = [error for half, start, error, _ in rows if half == "high" and start > switch + 2 * CARRIER_PERIOD]
+    assert high[0] - high[-1] > 2e-3
+    assert {half for half, *_ in rows} == {"low", "high"}
+
+
+def test_window_starts_keep_quiet_ends():
+    bits = dc_bits()
+    time = np.linspace(0, DC["stop"], 1001)
+    flat = np.full_like(time, -0.45)
+    length = 13 * CARRIER_PERIOD
+    starts = window_starts(time, flat, bits, 5e-6, 8e-6, 13)
+    assert starts
+    for start in starts:
+        for end in (start, start + length):
+            place = end * CLOCK_HZ
+            assert place % 1 == pytest.approx(0.5, abs=0.02)
+            assert bits[int(place) - 1] == bits[int(place)] == bits[int(start * CLOCK_HZ)]
+    # a bridge edge 30 ns after the first window's end rules that window out
+    moment = starts[0] + length + 30e-9
+    grid = np.union1d(time, [moment - 1e-12, moment + 1e-12])
+    edged = np.interp(grid, time, flat)
+    edged[grid > moment] = 0.45
+    assert starts[0] not in window_starts(grid, edged, bits, 5e-6, 8e-6, 13)
+
+
+def test_window_starts_outside_the_run_fail():
+    bits = dc_bits()
+    time = np.linspace(0, 20e-6, 101)
+    with pytest.raises(MeasureError):
+        window_starts(time, np.zeros_like(time), bits, 5e-6, 6e-6, 13)
+
+
+def test_dc_without_quiet_ends_fails():
+    (_, _), (switch, _) = DC["segments"]
+    table = dc_table([(0, -0.45), (switch, 0.45)])
+    alternating = np.arange(int(round(DC["stop"] * CLOCK_HZ))) % 2
+    with pytest.raises(MeasureError):
+        dc_figures(table, 0.9, RC, alternating.astype(np.int8))
+
+
+@pytest.mark.parametrize("time_constant", [0.0, -RC, np.nan])
+def test_dc_needs_a_real_time_constant(time_constant):
+    (_, _), (switch, _) = DC["segments"]
+    with pytest.raises(MeasureError):
+        dc_figures(dc_table([(0, -0.45), (switch, 0.45)]), 0.9, time_constant, dc_bits())
 
 
 def test_dc_overshoot_of_period_averages():
     (_, _), (switch, _) = DC["segments"]
-    clean = bridge_wave(DC["stop"], [(0, -0.45), (switch, 0.45)])
-    assert dc_figures({"scale": clean[0], "bridge": clean[1]}, 0.9)["overshoot_pct"] == pytest.approx(0, abs=0.1)
+    bits = dc_bits()
+    clean = dc_table([(0, -0.45), (switch, 0.45)])
+    assert dc_figures(clean, 0.9, RC, bits)["overshoot_pct"] == pytest.approx(0, abs=0.1)
     # Two whole periods at 0.63 V before settling at 0.45 V: 20% of the 0.9 V step.
-    ringing = bridge_wave(DC["stop"], [(0, -0.45), (switch, 0.63), (switch + 2 * CARRIER_PERIOD, 0.45)])
-    assert dc_figures({"scale": ringing[0], "bridge": ringing[1]}, 0.9)["overshoot_pct"] == pytest.approx(20, abs=0.5)
+    ringing = dc_table([(0, -0.45), (switch, 0.63), (switch + 2 * CARRIER_PERIOD, 0.45)])
+    assert dc_figures(ringing, 0.9, RC, bits)["overshoot_pct"] == pytest.approx(20, abs=0.5)
 
 
 def test_dc_swapped_sign_is_large_error():
     (_, _), (switch, _) = DC["segments"]
-    time, wave = bridge_wave(DC["stop"], [(0, 0.45), (switch, -0.45)])
-    assert dc_figures({"scale": time, "bridge": wave}, 0.9)["gain_error_pct"] == pytest.approx(200, abs=0.5)
+    table = dc_table([(0, 0.45), (switch, -0.45)])
+    assert dc_figures(table, 0.9, RC, dc_bits())["gain_error_pct"] == pytest.approx(200, abs=0.5)
 
 
 def test_dc_short_run_fails():
     time, wave = bridge_wave(DC["stop"] - 2e-6, [(0, -0.45)])
     with pytest.raises(MeasureError):
-        dc_figures({"scale": time, "bridge": wave}, 0.9)
+        dc_figures({"scale": time, "bridge": wave, "stored": np.zeros_like(time)}, 0.9, RC, dc_bits())
+
+
+def test_plan_bits_follow_the_densities():
+    bits = plan_bits(DC)
+    (_, low), (switch, high) = DC["segments"]
+    step = int(round(switch * CLOCK_HZ))
+    assert len(bits) == int(round(DC["stop"] * CLOCK_HZ))
+    assert np.mean(bits[200:step]) == pytest.approx(low, abs=0.01)
+    assert np.mean(bits[step + 200:]) == pytest.approx(high, abs=0.01)
 
 
 def quiet_package(time, supply=1.2, reference=0.9):
@@ -137,14 +258,29 @@ def test_streams_written(tmp_path):
 def test_missing_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREF", "0.9")
     with pytest.raises(MeasureError):
-        main(["dc", str(tmp_path)])
+        main(["dc", str(tmp_path), "--feedback-rc", "4e-6"])
 
 
 def test_missing_reference_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    (tmp_path / "dc.dat").write_text(" time bridge stored\n 0 0 0\n 1 0 0\n 2 0 0\n")
+    with pytest.raises(MeasureError):
+        main(["dc", str(tmp_path), "--feedback-rc", "4e-6"])
+
+
+@pytest.mark.parametrize("bench", ["dc", "settling"])
+def test_dc_without_time_constant_fails(tmp_path, monkeypatch, bench):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    (tmp_path / "dc.dat").write_text(" time bridge stored\n 0 0 0\n 1 0 0\n 2 0 0\n")
+    with pytest.raises(MeasureError):
+        main([bench, str(tmp_path)])
+
+
+def test_dc_without_the_c1_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
     (tmp_path / "dc.dat").write_text(" time bridge\n 0 0\n 1 0\n 2 0\n")
     with pytest.raises(MeasureError):
-        main(["dc", str(tmp_path)])
+        main(["dc", str(tmp_path), "--feedback-rc", "4e-6"])
 
 
 @pytest.mark.parametrize("bench, plan", [("power", POWER), ("fullscale", FULLSCALE)])

@@ -1,11 +1,12 @@
 import numpy as np
 import pytest
 
-from dabtrim import CARRIER_PERIOD
-from dabtrim.measure import balanced_average, fundamental, integral, pairs_per_period, period_average
+from dabtrim import CARRIER_PERIOD, CLOCK_HZ
+from dabtrim.measure import balanced_average, fundamental, integral, pairs_per_period, period_average, stream_mean
 from dabtrim.waveform import MeasureError
 
 PERIOD = CARRIER_PERIOD
+TBIT = 1 / CLOCK_HZ
 
 
 def pwm(duty, periods, offset=0.0, points=400):
@@ -224,3 +225,16 @@ def test_stream_balance_rejects_garbled_period(stream_period):
     time, bridge = idle_stream(12 * PERIOD, 1.5e-3)
     with pytest.raises(MeasureError):
         balanced_average(time, bridge, np.zeros_like(time), PERIOD, 8, 4e-6, stream_period=stream_period)
+
+
+
+def test_stream_mean_counts_partial_bits():
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    assert stream_mean(bits, 0, 8 * TBIT) == pytest.approx(0.5)
+    # half of bit 0 (high), bit 1 (low), a quarter of bit 2 (high)
+    assert stream_mean(bits, 0.5 * TBIT, 2.25 * TBIT) == pytest.approx(0.75 / 1.75)
+
+
+def test_stream_window_outside_stream_fails():
+    with pytest.raises(MeasureError):
+        stream_mean(np.ones(4), 0, 5 * TBIT)

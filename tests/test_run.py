@@ -1,7 +1,8 @@
 import pytest
 
 from conftest import CASES
-from dabtrim.run import deck_lines, main, split_control
+from dabtrim import blocks
+from dabtrim.run import deck_lines, feedback_time_constant, main, split_control
 from dabtrim.session import seconds, stop_time
 from dabtrim.waveform import MeasureError
 
@@ -54,3 +55,27 @@ def test_unknown_bench_and_missing_environment_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         main(["dc"])
+
+
+def fake_deck(values, seen):
+    def run_deck(folder, name, text, wanted):
+        seen.append((name, text))
+        return dict(values)
+    return run_deck
+
+
+def test_feedback_time_constant_from_the_passives_deck(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(blocks, "run_deck", fake_deck({"rfb_ohm": 2.4e5, "c1_f": 2.0e-11, "c2_f": 1e-11}, seen))
+    value = feedback_time_constant(tmp_path, tmp_path / "header.spice", CASES / "blocks_netlist.spice")
+    assert value == pytest.approx(4.8e-6)
+    ((name, text),) = seen
+    assert name == "passives" and "{dacp}" not in text and "dacp" in text
+    assert (tmp_path / "passives" / "passives.inc").is_file()
+
+
+@pytest.mark.parametrize("values", [{"rfb_ohm": 2.4e6, "c1_f": 2e-11}, {"rfb_ohm": 2e5, "c1_f": 2e-10}])
+def test_feedback_time_constant_off_its_range_fails(tmp_path, monkeypatch, values):
+    monkeypatch.setattr(blocks, "run_deck", fake_deck(values, []))
+    with pytest.raises(MeasureError):
+        feedback_time_constant(tmp_path, tmp_path / "header.spice", CASES / "blocks_netlist.spice")

@@ -151,7 +151,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 
 | Bench | Row | What it runs |
 |---|---|---|
-| dc | gain_error | whole macro at densities 0.25 then 0.75 from a settled start, bridge averages over 13 carrier periods each |
+| dc | gain_error | whole macro at densities 0.25 then 0.75 from a settled start, bridge averages over 13 carrier periods each with the charge left on C1 taken off (Rfb C1 of the corner, from the passives deck), each against the stream's own mean over its window; later windows show that the figure has settled |
 | trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, every window in a process forked from one loaded circuit, the code chosen from two of them (see below) |
 | idle | idle_current | whole macro from a supply ramp with the idle stream 0101..., supply current over 13 periods |
 | power | efficiency, switch_voltage | steady 8 mW (density 0.804) with 1 nH pins, load power over supply power including VREF, rail excursions and the peak drain-source and drain-gate voltage of the four bridge switches |
@@ -163,7 +163,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | ota1_loop, ota1_cm, ota2_loop, ota2_cm, bias_loop | stability rows | loop gain by double injection with the real loads and a bench DC servo; the least margin over every unity crossing above 1 Hz |
 | startup | bias_startup | master bias from a 100 us and from a 1 us supply ramp |
 | model_thd | thd, thd_stretch | block simulations at the corner give the model its parameters (`dabtrim.blocks`), then the real-number model runs a 1 kHz, -3 dBFS stream for 0.5 ms and two signal periods, THD of the bridge difference |
-| agreement | model_agreement | the same block simulations, the whole macro at density 0.25 from a settled start and 0.75 after a step, and the model on constant streams of both densities; each side against its own stream's mean, worst difference in % of 0.9 V |
+| agreement | model_agreement | the same block simulations, the whole macro at density 0.25 from a settled start and 0.75 after a step, and the model on constant streams of both densities; each side against its own stream's mean, C1's charge taken off the transistor windows, worst difference in % of 0.9 V |
 | engine_sim | engine_bench | the trim engine's RTL in Icarus around the model's trim view (`model/trim_sense.sv`): offsets on both sides of code boundaries, both signs, both ends of the span, three DAC steps and three supplies, each against the code that the rule gives |
 | engine_reset | engine_reset | the engine from unknown inputs and state through reset, unknown or floating outputs counted |
 | engine_flow | engine_setup, engine_hold, engine_route | the engine through the PDK's stock OpenROAD flow, routed and timed at the slow and fast libraries with a 5 % derate (`flow/engine.py`) |
@@ -209,14 +209,22 @@ cycles at its ends balance. It runs at a 1 ns step, at which every window of
 one sample agreed with reltol 1e-5 within 0.16 mV (doc/ci_time.rst). Each
 hold ramps its supply from 1.2 V.
 
+## Area
+
+The drawn first integrator covers 0.243 mm2 on its GDS. The other blocks
+are not drawn yet and are given by their devices' footprints (`make area`,
+doc/area.rst): bridge 0.107 mm2 (switches, drivers and the 800 pF PMOS bank
+on VDDP), carrier integrator 0.022, trim DAC 0.007, master bias 0.006,
+comparator 0.001 and the VDDA and VREF banks 0.050 mm2. The macro takes at
+least 0.44 mm2, before the spacing and wiring of the blocks still to draw.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet. It now holds one item: the bridge's output clamps are Schottky
-diodes, a device outside the specification's list, which are to go once the
-switch rows hold 1.8 V with core devices.
+not built yet. It holds no item now. Every cell places only sg13_lv devices,
+rppd resistors and cap_cmim capacitors (with the kit's cparasitic wire
+loads), which `tests/test_devices.py` checks.
 
 `signoff run signoff/integrator.toml --release` ended SIGNOFF PASS on
-2026-12-23 at 14:50. `--release` was not run on `signoff/dabtrim.toml` (a
-whole run, about 40 minutes); the one pending item above is what stands
-between it and a release.
+2026-12-23 at 14:50. `--release` was not run on `signoff/dabtrim.toml`,
+because a whole run takes about 40 minutes.
