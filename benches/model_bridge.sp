@@ -1,4 +1,4 @@
-model_bridge: switch resistance, body-diode drop and output delay at a steady 8 mW
+model_bridge: switch resistance, dead-time step past the rails and output delay at a steady 8 mW
 
 * timing, and a start at the load's steady state (0.537 V, 14.9 mA)
 .param tper=1.6u tdead=5n vc0=0.537 iload=14.9m lout=100u
@@ -72,7 +72,7 @@ meas tran ron_low_p find rlp at=$&tmidb
 meas tran ron_high_m find rhm at=$&tmidb
 meas tran load_a find i(lop) at=$&tmida
 
-* body diodes in the dead time after A falls: OUTP below VSSP, OUTM above VDDP
+* outputs past their rails in the middle of the dead time after A falls: OUTP below VSSP, OUTM above VDDP
 let tdiode = tedge + tdead + ta + tdead/2
 let dlow = v(vssp) - v(outp)
 let dhigh = v(outm) - v(vddp)

@@ -238,7 +238,7 @@ Model records
 The real-number model (model/*.sv, run in Icarus by ``dabtrim/model.py``) steps
 the loop at one sixteenth of a stream bit (3.05 ns). The comparator's crossing
 is interpolated inside the step, and the bridge applies its edges, dead time
-and body-diode levels at their own times inside later steps, so the PWM is
+and dead-time levels at their own times inside later steps, so the PWM is
 naturally sampled as on transistors. The first integrator takes the
 virtual-ground error charge of every stream and bridge edge, interpolated
 between the three measured output levels. Every figure below is from the

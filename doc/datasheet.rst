@@ -171,7 +171,11 @@ Typical curves
 
 Efficiency against load power, transistors at tt (``make efficiency-curve``,
 run on 2026-12-23 from the working tree of this release). The efficiency row
-stays above 75 % from about 1.7 mW up, and at 8.00 mW it reads 89.3 %.
+stays above 75 % from about 1.7 mW up, and at 8.00 mW it reads 89.3 %. This curve and
+the model's records below were run on the earlier bridge, whose outputs were
+clamped by Schottky diodes and whose VDDP bank was MIM. They were not run
+again on the present bridge, whose efficiency at 8 mW in schematic runs of the bridge
+moved by 0.06 points at tt and at most 0.43 points at the other corners.
 
 .. image:: efficiency.png
 
@@ -234,7 +238,8 @@ trim bench and the tester measure each sample's offset and DAC step on the
 transistor netlist (codes 16 and 48), run the engine's RTL against the
 model's trim view set to them, and measure the selected code on transistors
 again. ``make tester`` does this for 32 mismatch samples at tt
-(``tester/procedure.py``).
+(``tester/procedure.py``). The spread below was run on the earlier bridge
+with Schottky clamps and was not run again on the present one.
 
 .. include:: tester_spread.rst
 

@@ -619,3 +619,18 @@ Agreement window on the window-end scatter
    clean-clone CI run of 13:34. The model's own point carries no tail:
    its 130-period windows from period 26 on, over 546 periods at tt and
    slow_cold, came within 0.45 mV of one another with no trend.
+
+
+Crossings
+---------
+
+Second pulse pair at the ff_wcs_cold crossing
+   ``make crossings`` on the bridge with parked gates (2026-12-23, 17:37 to
+   18:12 UTC) met every row at the three crossings except
+   one_pulse_per_period at ff_wcs_cold, which read 2. In the twelfth period
+   of the fullscale window the comparator's B output fell at 23.5925 us,
+   55 ns after it rose, and rose again 1.1 ns later. That is just after the
+   blanking latch's 50 ns hold, so the raw decision was still across its
+   threshold when the hold ended. The same crossing read 1 on the bridge
+   with Schottky clamps. The cause is not traced yet and the miss stands in
+   signoff/pending.

@@ -266,8 +266,11 @@ whole-macro runs at tt. Its findings and what became of them so far:
      - The bench servo's integral has a DC gain of 2400 instead of 2.4e6,
        and the operating point holds at the four corners and the three
        crossings. The guard also reads the virtual grounds, the servo and the
-       supply current. doc/crossings.rst comes from a run on the merged
-       integrator.
+       supply current. doc/crossings.rst comes from a run of 2026-12-23 at
+       17:37 on the present design (merged integrator, bridge with parked
+       gates, settled DC windows), in which vg_bridge_charge and every other
+       row were met at the three crossings except one_pulse_per_period at
+       ff_wcs_cold, which reads 2 and stands in signoff/pending.
      - integrator bench at every corner; make crossings
    * - E4
      - The VDDP decoupling is 1.17 nF of MIM, most of the macro's area.

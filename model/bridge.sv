@@ -1,4 +1,4 @@
-// H-bridge: switch resistance, dead time on the body diodes, VDDP as a real input
+// H-bridge: switch resistance, dead time with the outputs past their rails, VDDP as a real input
 module bridge (
     input  logic strobe,
     input  real  step_start,
@@ -27,7 +27,7 @@ module bridge (
   function automatic real output_level(input int phase);
     if (phase == 1) return vddp - current * (ron_high + ron_low);
     if (phase == 2) return -vddp - current * (ron_high + ron_low);
-    // in the dead time the load current holds each output on a body diode
+    // in the dead time the load current holds each output past its rail by the dead-time step
     return current > 0.0 ? -vddp - 2.0 * diode : vddp + 2.0 * diode;
   endfunction
 

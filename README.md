@@ -93,7 +93,9 @@ mismatch samples at tt (2174 s, 2026-12-23) chose codes 31 (4 samples), 32
 (sigma 1.21 mV) and trimmed offsets from -0.40 to +0.83 mV (sigma 0.38 mV).
 `make efficiency-curve` on transistors at tt gave 65.6 % at 0.87 mW, 78.4 %
 at 1.96 mW, 84.2 % at 3.46 mW, 87.7 % at 5.41 mW, 89.3 % at 8.00 mW and
-90.2 % at 10.60 mW.
+90.2 % at 10.60 mW. Both ran on the earlier bridge, with Schottky clamps on
+its outputs and a MIM bank on VDDP, and were not run again on the present
+one; so were the model's long records.
 
 ## Setting up and running
 
@@ -221,7 +223,8 @@ least 0.44 mm2, before the spacing and wiring of the blocks still to draw.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet. It holds no item now. Every cell places only sg13_lv devices,
+not built yet. It holds one item: one_pulse_per_period reads 2 at the
+ff_wcs_cold crossing, outside the sign-off corners (doc/crossings.rst). Every cell places only sg13_lv devices,
 rppd resistors and cap_cmim capacitors (with the kit's cparasitic wire
 loads), which `tests/test_devices.py` checks.
 
