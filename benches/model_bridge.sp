@@ -72,12 +72,16 @@ meas tran ron_low_p find rlp at=$&tmidb
 meas tran ron_high_m find rhm at=$&tmidb
 meas tran load_a find i(lop) at=$&tmida
 
-* outputs past their rails in the middle of the dead time after A falls: OUTP below VSSP, OUTM above VDDP
-let tdiode = tedge + tdead + ta + tdead/2
+* outputs past their rails in the dead time after A falls: OUTP below VSSP, OUTM above VDDP
+* The parked gates let the outputs leave their rails late at the slow corners (OUTP was still
+* 0.8 V above VSSP mid dead time at slow_cold), so each takes its peak from A falling until
+* 3 ns after B rises.
+let tfall = tedge + tdead + ta
+let tdone = tfall + tdead + 3n
 let dlow = v(vssp) - v(outp)
 let dhigh = v(outm) - v(vddp)
-meas tran diode_low find dlow at=$&tdiode
-meas tran diode_high find dhigh at=$&tdiode
+meas tran diode_low max dlow from=$&tfall to=$&tdone
+meas tran diode_high max dhigh from=$&tfall to=$&tdone
 
 * A rising switches both outputs hard; A falling hands them to the diodes
 meas tran outp_rise trig v(a) val=$&vh rise=1 td=$&tedge targ v(outp) val=$&vh rise=1 td=$&tedge

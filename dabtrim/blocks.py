@@ -44,15 +44,15 @@ DECKS = {
 CHARGE_FIGURES = ["int_top", "int_bottom"]
 
 # figures with the range outside which the block is off its operating point
-# diode_v is the outputs' mean step past their rails in the middle of the dead time. With the
-# switch gates parked near threshold it is small and can be negative: at tt the outgoing high
-# side still carries OUTP's load current there, 0.33 V above VSSP.
+# diode_v is the outputs' mean peak past their rails in the dead time. With the switch gates
+# parked near threshold it is small, and at tt the outgoing high side still carries OUTP's
+# load current for part of the dead time.
 SANE = {
     "dac_high_v": (0.5, 1.0), "dac_low_v": (-0.05, 0.1), "rin_ohm": (1.2e5, 3e5), "rfb_ohm": (1.2e5, 3e5),
     "r2_ohm": (7e5, 1.8e6), "rtri_ohm": (1.4e5, 3.6e5), "c1_f": (1.2e-11, 3e-11), "cz_f": (3e-12, 8e-12),
     "c2_f": (6e-12, 1.5e-11), "ota1_gain": (100, 1e7), "ota1_gbw_hz": (1e5, 1e9), "ota2_gain": (30, 1e6),
     "ota2_gbw_hz": (1e5, 1e9), "carrier_vpp_v": (0.1, 1.0), "cmp_delay_s": (0, 3e-8), "cmp_offset_v": (-0.02, 0.02),
-    "dead_time_s": (5e-10, 3e-8), "ron_high_ohm": (0.05, 5), "ron_low_ohm": (0.05, 5), "diode_v": (-0.5, 1.0),
+    "dead_time_s": (5e-10, 3e-8), "ron_high_ohm": (0.05, 5), "ron_low_ohm": (0.05, 5), "diode_v": (0.0, 1.0),
     "bridge_delay_s": (0, 3e-8),
 }
 

@@ -433,3 +433,28 @@ engine), the model's benches (about 2.5 to 5 minutes each), the engine's
 flow and the faults were added The dc runs took 10.1 to 10.8 minutes
 against 13.5 to 14.4 then, and the tones 8.3 to 8.9 against 10.0 to 10.8;
 the cause of that difference was not looked into.
+
+Run on the bridge with parked gates
+-----------------------------------
+
+The clean-clone CI run of 2026-12-23 at 18:21 (commit 2185207, the bridge
+with its switch gates parked near threshold in the dead time, the MOS bank
+on VDDP and the settled DC windows) ran every whole-macro simulation about
+1.6 times as long as the run of 13:34, in the same order and with the same
+number of simulations at once: dc 15.7 to 18.5 minutes (10.1 to 10.8 before),
+the trim samples 14.2 to 15.2 (9.2 to 9.7), idle 15.6 (9.8), power 16.7 to
+18.9 at three corners and 6.4 at fast_cold (6.5 to 9.2), fullscale 4.3 to
+5.5 (5.2 to 6.2), model_thd 3.6 to 4.3, agreement 2.0 to 4.5, tone 7.5 to
+10.6 (8.3 to 8.9) and the integrator 0.1 to 3.6 minutes. The tones started
+43 minutes in, so the run took more than the 45 minutes that CI may take.
+The longest single run, dc at slow_cold, took 18.5 minutes, under the 25
+minutes that a run may take. The slowdown has not been measured on its own
+yet; the new gate drive, whose switches conduct in their analog range
+through every dead time, is the first suspect.
+
+The run took 3868 s (64 minutes) and exited 2. The unit tests (209) passed
+and signoff/integrator.toml ended SIGNOFF PASS. signoff/dabtrim.toml ended
+SIGNOFF FAIL: 23 of 25 rows passed, while thd and model_agreement gave no
+value at slow_cold because the model's bridge deck read its dead-time step
+at the wrong moment (design notes), and the model fault could not be judged
+for the same reason. Every other row was met at every corner.

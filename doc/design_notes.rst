@@ -634,3 +634,12 @@ Second pulse pair at the ff_wcs_cold crossing
    threshold when the hold ended. The same crossing read 1 on the bridge
    with Schottky clamps. The cause is not traced yet and the miss stands in
    signoff/pending.
+
+Dead-time step read mid dead time
+   The model's bridge deck read the outputs' step past their rails at the
+   middle of a 5 ns dead time. With the switch gates parked near threshold,
+   the outputs leave their rails later at the slow corners, and in the
+   clean-clone CI run of 2026-12-23 at 18:21 OUTP still sat 0.8 V above VSSP
+   there at slow_cold, so the parameter read -0.80 V and model_thd and
+   agreement stopped on its guard. The deck now takes each output's peak past
+   its rail from A falling until 3 ns after B rises.

@@ -241,8 +241,10 @@ whole-macro runs at tt. Its findings and what became of them so far:
        period apart. The tone runs at reltol 1e-3. With the model's benches,
        the engine's flow and their faults in, the clean-clone CI run of
        2026-12-23 at 13:34 took 38.5 minutes on eight cores, its longest
-       run 10.8 minutes (doc/ci_time.rst). The aim of 30 minutes is not
-       reached yet.
+       run 10.8 minutes (doc/ci_time.rst). On the bridge with parked gates
+       the clean-clone run of 18:21 took 64 minutes, every whole-macro
+       simulation about 1.6 times as long, its longest run 18.5 minutes.
+       Open: CI is over its 45 minutes again.
      - doc/ci_time.rst; ``tests/test_merge.py``
    * - E2
      - The bridge's clamps are Schottky diodes, outside the specification's

@@ -34,6 +34,14 @@ application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
+The figures below are from the earlier bridge, with Schottky clamps on its
+outputs and a MIM bank on VDDP. The clean-clone CI run of 2026-12-23 at
+18:21 on the present bridge failed only in model_thd and agreement at
+slow_cold, where the model's bridge deck read its dead-time step at the
+wrong moment (doc/design_notes.rst), and took longer than the 45 minutes
+that CI may take (doc/ci_time.rst). The deck is mended; CI has not been run
+again on it.
+
 Figures come from the clean-clone CI run of 2026-12-23 at 13:34 (`.ci/run`
 with an empty HOME, commit 5deb19e, 38.5 minutes on eight cores, see
 doc/ci_time.rst). It ended SIGNOFF PASS for dabtrim (every row of the
