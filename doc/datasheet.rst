@@ -109,7 +109,7 @@ the limits that the design holds to rather than measured breakdowns.
      - Note
    * - Bridge switch drain-source and drain-gate voltage
      - 1.8 V
-     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output past its rail. Each switch gate then rests just below threshold, so the switch pulled past its rail conducts in reverse through its channel and the off switch sees at most 1.57 V at 1.32 V in the schematic runs of the bridge (rows switch_voltage and switch_voltage_fullscale).
+     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output past its rail. Each switch gate then rests just below threshold, so the switch pulled past its rail conducts in reverse through its channel and the off switch sees at most 1.57 V at 1.32 V in the power and fullscale runs of 2026-12-23, extracted integrator with the other blocks from their schematics (rows switch_voltage and switch_voltage_fullscale).
    * - VDDA, VDDP
      - 1.32 V
      - the top of the operating range, the highest supply simulated
@@ -174,7 +174,7 @@ run on 2026-12-23 from the working tree of this release). The efficiency row
 stays above 75 % from about 1.7 mW up, and at 8.00 mW it reads 89.3 %. This curve and
 the model's records below were run on the earlier bridge, whose outputs were
 clamped by Schottky diodes and whose VDDP bank was MIM. They were not run
-again on the present bridge, whose efficiency at 8 mW in schematic runs of the bridge
+again on the present bridge, whose efficiency at 8 mW in the power runs of 2026-12-23 (extracted integrator, other blocks from their schematics)
 moved by 0.06 points at tt and at most 0.43 points at the other corners.
 
 .. image:: efficiency.png

@@ -256,7 +256,7 @@ whole-macro runs at tt. Its findings and what became of them so far:
        switch. The switch that the load current pulls past its rail then
        conducts in reverse through its channel. The first attempt held the
        switch voltage at 1.32 to 1.52 V (8 mW) and 1.33 to 1.57 V (0.95)
-       over the corners in schematic runs of the bridge, with efficiency
+       over the corners in the power and fullscale runs of 2026-12-23 (extracted integrator, other blocks from their schematics), with efficiency
        88.7 to 89.5 %. ``tests/test_devices.py`` fails on any device
        outside the specification's list, and its planted case in
        tests/cases/ must fail.
