@@ -1,8 +1,9 @@
 dabtrim fullscale: comparator pulses at 90% of full scale
 .include packaged_loop.inc
-* At trtol 50 the comparator's blanking latch rang at mid-rail and flipped back in one step
-* at the ff_wcs_cold crossing, a second pulse that trtol 7 and gear both remove.
-.options trtol=7
+* Trapezoidal steps ring on the comparator's blanking latch while its hold passes mid-rail:
+* at the ff_wcs_cold crossing the latch flipped for 1.1 ns, at trtol 50 and at trtol 7 alike
+* once the bridge's gates were parked (design notes), a second pulse that gear removes.
+.options method=gear trtol=7
 .include trim_pins.inc
 .include ../build/streams/fullscale.inc
 

@@ -107,8 +107,11 @@ xsm3 sm2 SENSM VDDA VSSA bridge_inv wn=2u wp=4u
 xdecmos VDDP VSSP VDDP VDDP sg13_lv_pmos w=16260u l=2u ng=1626
 xdecdmos VDDP vddp_damp VDDP VDDP sg13_lv_pmos w=16260u l=2u ng=1626
 xdamp vddp_damp VSSP VSSP rppd w=89u l=0.5u b=0
-* n-well of the bank to the substrate under the bridge, estimated at 0.1 fF/um2 over 90000 um2
-xwdecwell VDDP VSSP cparasitic c=9p
+* n-well of the bank to the substrate, estimated at 0.1 fF/um2 over 90000 um2
+* The macro's substrate is VSSA, as for the bottom plates of the VDDA and VREF banks. Placed on
+* VSSP, it left the analog rails with no capacitance to the bridge's, so every input edge rang
+* them on their pins at GHz (VREF 2.4 % against 0.5 %) and doubled the power bench's steps.
+xwdecwell VDDP VSSA cparasitic c=9p
 
 
 * wire loads: gate nets run along the switch arrays

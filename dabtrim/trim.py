@@ -32,11 +32,13 @@ HELD = [(0.0, 1.1), (0.0, 1.32), (70.0, 1.1), (70.0, 1.32)]
 # Windows take off the charge that they leave on C1 (dabtrim.measure.balanced_average),
 # so a window from the settled start reads as later ones do after a short settling. On
 # sample 1 at tt, 5-period windows from 3.4 us read within 0.06 mV of the 13-period window
-# from 5 us in all seven runs, at reltol 1e-4 and 1e-5 (doc/ci_time.rst). The correction
-# reads C1's voltage at the window's ends, so they must stay clear of the bridge edges (0.03
-# and 0.53 of a carrier period here): ends within 50 ns of an edge read up to 0.6 mV off.
-# From 3.4 us the ends sit at 0.125.
-SETTLE = 3.4 * US
+# from 5 us in all seven runs, at reltol 1e-4 and 1e-5, and on samples 1 and 2 windows from
+# 1.8 us read within 0.034 mV of those from 3.4 us in all 28 runs (doc/ci_time.rst). The
+# correction reads C1's voltage at the window's ends, so they must stay clear of the bridge
+# edges (0.03 and 0.53 of a carrier period here): ends within 50 ns of an edge read up to
+# 0.6 mV off. From 1.8 us, as from 3.4 us, the ends sit at 0.125; the held supplies have
+# ramped by 1.2 us.
+SETTLE = 1.8 * US
 # Each window is read twice, half a stream period apart, so the idle stream's partial cycle
 # at its ends is balanced and the window need not hold 13 periods. On sample 1 (seed 1) at tt,
 # read from 5 us, every window came within 0.05 mV of its 13-period reading at 5 periods,

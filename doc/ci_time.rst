@@ -458,3 +458,67 @@ SIGNOFF FAIL: 23 of 25 rows passed, while thd and model_agreement gave no
 value at slow_cold because the model's bridge deck read its dead-time step
 at the wrong moment (design notes), and the model fault could not be judged
 for the same reason. Every other row was met at every corner.
+
+Rate of the parked-gate bridge
+------------------------------
+
+Ten microseconds of the dc deck from its settled start at tt, eight
+simulations at once on the eight cores (2026-12-23, 20:43, plain ngspice on
+the merged integrator), took 70 s on the present bridge and 63 s on the
+bridge with clamps, with 6289 and 6253 timepoints: the drive's extra
+devices cost about 12 % a step and no steps. The power deck, whose pins
+are 1 nH each, took twice the steps on the present bridge: 8188 timepoints
+for its first 3 us against 4541, with about a hundred steps under 100 ps
+at every stream edge against forty. Swapping the banks showed the cause:
+with the MIM bank's bottom plates gone, nothing tied the analog rails to
+the bridge's, and the analog part rang on its own pins (design notes,
+Analog rails floating on their pins). With the bank's n-well on the
+substrate (VSSA) the deck ran 1560 timepoints a microsecond against 2730.
+
+CPU time of single benches at tt, each in a cgroup of its own, nine to
+eleven benches and 18 to 20 simulations at once from 21:02 (so each took
+longer than it would alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Wall time
+   * - trim, two samples
+     - 2210 s
+     - 629 s
+   * - tone
+     - 705 s
+     - 1005 s
+   * - fullscale, n-well on VSSP / on VSSA
+     - 583 s / 334 s
+     - 886 s / 637 s
+   * - agreement
+     - 481 s
+     - 593 s
+   * - idle
+     - 377 s
+     - 676 s
+   * - dc
+     - 363 s
+     - 665 s
+   * - power, n-well on VSSA
+     - 352 s
+     - 654 s
+   * - model_thd
+     - 310 s
+     - 251 s
+
+The trim bench takes about 1100 CPU-seconds a sample, eight samples in CI,
+so it sets most of the budget. Against reltol 1e-5 (3951 s for the two
+samples), its windows at a 1 ns step read 0.07 to 0.19 mV high over the
+ten held and trimmed windows of samples 1 and 2, and at a 5 ns step
+(1498 s) 0.06 to 0.25 mV high, past the 0.2 mV that the bench allows, so the
+step stays at 1 ns. Read again from the same transients, windows from
+1.8 us instead of 3.4 us moved every one of the 28 windows (seven a sample,
+both samples, both tolerances) by at most 0.034 mV, so a window now runs
+10.05 us instead of 11.65 us. The model's block simulations ran twice at
+each corner, once for model_thd and once for agreement, on the same
+header, cells and corner; the first of the two now runs them and the other
+takes its parameters (``dabtrim.blocks.extract``).

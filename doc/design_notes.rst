@@ -529,6 +529,23 @@ MIM bank sized for the clamps
    The idle current at tt rose from 312.7 to 318.3 uA, about the bank's gate
    current.
 
+Analog rails floating on their pins
+   The MOS bank's n-well was first counted as 9 pF to VSSP. With the MIM
+   bank's bottom plates gone, nothing then tied the analog rails (VDDA, VSSA,
+   VREF) to the bridge's but a few femtofarads of wiring, so the analog part
+   of the macro hung on its three 1 nH pins and rang at GHz on every stream
+   edge. VREF's excursion rose from 0.5 to 2.4 % (tt), and the power bench
+   took twice the steps: 8188 timepoints for its first 3 us against 4541 on
+   the bridge with clamps (2026-12-23, 20:54, eight simulations at once), with
+   about a hundred steps under 100 ps at each stream edge instead of forty.
+   The macro's substrate is VSSA, as for the VDDA and VREF banks' bottom
+   plates, so the well's 9 pF now goes to VSSA. The same deck then ran 1560
+   timepoints a microsecond against 2730. The power bench at tt read
+   efficiency 89.36 % against 89.23 %, switch_voltage 1.443 V against
+   1.446 V, and excursions of 3.6 / 0.23 / 0.52 % (VDDP / VDDA / VREF)
+   against 4.5 / 0.66 / 2.35 %. The fullscale bench at tt took 334
+   CPU-seconds against 583, side by side from 21:02 among nine benches.
+
 Whole macro on the final bridge
    Final netlist (dead-time levels, MOS bank, wire loads on the new nets),
    2026-12-23, extracted integrator, other blocks schematic. Power ran from
@@ -629,11 +646,27 @@ Second pulse pair at the ff_wcs_cold crossing
    18:12 UTC) met every row at the three crossings except
    one_pulse_per_period at ff_wcs_cold, which read 2. In the twelfth period
    of the fullscale window the comparator's B output fell at 23.5925 us,
-   55 ns after it rose, and rose again 1.1 ns later. That is just after the
-   blanking latch's 50 ns hold, so the raw decision was still across its
-   threshold when the hold ended. The same crossing read 1 on the bridge
-   with Schottky clamps. The cause is not traced yet and the miss stands in
-   signoff/pending.
+   55 ns after it rose, and rose again 1.1 ns later. The same crossing read 1
+   on the bridge with Schottky clamps.
+
+   Rerun with the comparator's inner nodes saved (2026-12-23, 21:18), the
+   raw decision sat firmly on its new side (carrier 35 mV past threshold,
+   decm at the rail). The latch's own hold passed mid-rail slowly at the end
+   of its 50 ns RC delay, and as the reset input let go, decision and
+   decisionb swapped for about 1 ns and then alternated between 1.31 and
+   1.33 V from one step to the next: the ringing of trapezoidal integration
+   on the latch's stiff nodes, which trtol 7 had cured before the bridge's
+   gates were parked. A latch whose set input is held low and whose reset
+   merely lets go keeps its state, and the same transient under gear gave
+   one pulse pair in every period. The fullscale bench now runs gear at
+   trtol 7. On the same netlist at tt it read switch_voltage_fullscale
+   1.4836 V against 1.4853 V with trapezoidal steps, and VDDP 4.58 % against
+   4.57 %; at ff_wcs_cold one pulse pair per period and 1.5748 V (runs of
+   21:02 and 21:31, nine to eleven benches at once). Gear at trtol 50 took
+   half the CPU time (226 against 448 s at tt, side by side at 22:00) and
+   read within 0.2 mV at tt, but 5.5 mV lower at ff_wcs_cold, where the
+   switches ring hardest, so the bench keeps trtol 7. The crossing is a CI configuration of its own,
+   ``signoff/crossing.toml``, with the fullscale bench's two rows there.
 
 Dead-time step read mid dead time
    The model's bridge deck read the outputs' step past their rails at the

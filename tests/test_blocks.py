@@ -117,3 +117,58 @@ def test_short_bridge_windows_agree_with_the_integrator_bench():
 def test_run_too_short_for_both_din_states_fails():
     with pytest.raises(MeasureError):
         blocks.level_charges(charge_run(23, 0.2e-15, -3e-15, 1e-15, stop=4.2e-6), CONDUCTANCE, HIGH, 0)
+
+
+def _corner_files(tmp_path, cells_text):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n.temp 27\n")
+    netlist.write_text(cells_text)
+    return header, netlist
+
+
+def test_run_key_skips_comments_and_follows_the_cells(tmp_path):
+    corner = {"vdd": 1.2, "vref": 0.9, "temp": 27.0}
+    header, netlist = _corner_files(tmp_path, "* The cells of bench model_thd\nr1 a b 1k\n")
+    first = blocks.run_key(header, netlist, corner)
+    netlist.write_text("* The cells of bench agreement\nr1 a b 1k\n")
+    assert blocks.run_key(header, netlist, corner) == first
+    netlist.write_text("* The cells of bench agreement\nr1 a b 2k\n")
+    assert blocks.run_key(header, netlist, corner) != first
+    netlist.write_text("* The cells of bench agreement\nr1 a b 1k\n")
+    assert blocks.run_key(header, netlist, corner | {"temp": 70.0}) != first
+
+
+def test_second_extract_takes_the_first_ones_parameters(tmp_path, monkeypatch):
+    corner = {"vdd": 1.2, "vref": 0.9, "temp": 27.0}
+    header, netlist = _corner_files(tmp_path, "r1 a b 1k\n")
+    calls = []
+
+    def fake_runs(folder, header, netlist, jobs, corner):
+        calls.append(folder)
+        params = {"rfb_ohm": 2.0e5, "c1_f": 2.0e-11}
+        blocks.write_params(folder / "params.txt", params)
+        return params
+
+    monkeypatch.setattr(blocks, "run_blocks", fake_runs)
+    store = tmp_path / "store"
+    first = blocks.extract(tmp_path / "a", header, netlist, corner=corner, store=store)
+    second = blocks.extract(tmp_path / "b", header, netlist, corner=corner, store=store)
+    assert len(calls) == 1 and first == second
+    assert blocks.read_params(tmp_path / "b" / "params.txt") == first
+    netlist.write_text("r1 a b 2k\n")
+    blocks.extract(tmp_path / "c", header, netlist, corner=corner, store=store)
+    assert len(calls) == 2
+
+
+def test_failed_block_runs_leave_nothing_to_take(tmp_path, monkeypatch):
+    corner = {"vdd": 1.2, "vref": 0.9, "temp": 27.0}
+    header, netlist = _corner_files(tmp_path, "r1 a b 1k\n")
+
+    def failing_runs(folder, header, netlist, jobs, corner):
+        raise MeasureError("ngspice: simulation(s) aborted")
+
+    monkeypatch.setattr(blocks, "run_blocks", failing_runs)
+    store = tmp_path / "store"
+    with pytest.raises(MeasureError):
+        blocks.extract(tmp_path / "a", header, netlist, corner=corner, store=store)
+    assert not list(store.glob("*.txt"))
