@@ -122,7 +122,7 @@ On a fresh machine these two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make tone` | installs the Python packages, writes the streams, draws and extracts the integrator and runs the main job, the 6.25 kHz tone through the whole macro at the typical corner, printing `amplitude_error_pct` |
-| `make test` | installs the Python packages, runs the unit tests of the measurement code, draws and extracts the integrator and then runs `signoff run` on every configuration in `signoff/`, the two side by side (`integrator.toml`: DRC, LVS, noise and the layout fault of the drawn integrator; `dabtrim.toml`: every row over every corner, sample and planted fault) |
+| `make test` | installs the Python packages, runs the unit tests of the measurement code, draws and extracts the integrator and then runs `signoff run` on every configuration in `signoff/`, side by side (`integrator.toml`: DRC, LVS, noise and the layout fault of the drawn integrator; `dabtrim.toml`: every row over every corner, sample and planted fault; `crossing.toml`: the fullscale bench's rows at the ff_wcs_cold crossing) |
 
 `make bench BENCH=dc CORNER=slow_hot` runs one bench at one corner while
 designing. `make layout` writes `build/gds/integrator.gds`, `make merged` the
@@ -153,7 +153,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | rtl/ | the trim engine |
 | flow/ | the engine's run through the OpenROAD flow and its timing script |
 | tester/ | the production trim procedure and the code spread |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the whole macro, the drawn integrator, the ff_wcs_cold crossing), the locked limits and the list of open items |
 | tests/ | unit tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | datasheet, design review, design notes, model records, crossings and CI time |
 
@@ -165,7 +165,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | trim | offset_trimmed, offset_untrimmed | one mismatch sample a run, every window in a process forked from one loaded circuit, the code chosen from two of them (see below) |
 | idle | idle_current | whole macro from a supply ramp with the idle stream 0101..., supply current over 13 periods |
 | power | efficiency, switch_voltage | steady 8 mW (density 0.804) with 1 nH pins, load power over supply power including VREF, rail excursions and the peak drain-source and drain-gate voltage of the four bridge switches |
-| fullscale | one_pulse_per_period, switch_voltage_fullscale | density 0.95 with 1 nH pins, transition pairs of both comparator outputs in each of 13 periods, switch voltages |
+| fullscale | one_pulse_per_period, switch_voltage_fullscale | density 0.95 with 1 nH pins, transition pairs of both comparator outputs in each of 13 periods, switch voltages; under gear, and also at the ff_wcs_cold crossing (`signoff/crossing.toml`) |
 | tone | function_tt, function | 6.25 kHz at -6 dBFS from a supply ramp, fundamental of the bridge difference over one signal period (100 carrier periods) |
 | dc | dc_overshoot | overshoot of the per-period bridge averages after the density step, against the step |
 | integrator | vg_bridge_charge | integrator leaf with bridge and stream squares: virtual-ground error charge per stream edge and per bridge edge, against the other's state |
@@ -173,7 +173,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | ota1_loop, ota1_cm, ota2_loop, ota2_cm, bias_loop | stability rows | loop gain by double injection with the real loads and a bench DC servo; the least margin over every unity crossing above 1 Hz |
 | startup | bias_startup | master bias from a 100 us and from a 1 us supply ramp |
 | model_thd | thd, thd_stretch | block simulations at the corner give the model its parameters (`dabtrim.blocks`), then the real-number model runs a 1 kHz, -3 dBFS stream for 0.5 ms and two signal periods, THD of the bridge difference |
-| agreement | model_agreement | the same block simulations, the whole macro at density 0.25 from a settled start and 0.75 after a step, and the model on constant streams of both densities; each side against its own stream's mean, C1's charge taken off the transistor windows, worst difference in % of 0.9 V |
+| agreement | model_agreement | the same block simulations (the first of the two benches at a corner runs them, the other takes its parameters), the whole macro at density 0.25 from a settled start and 0.75 after a step, and the model on constant streams of both densities; each side against its own stream's mean, C1's charge taken off the transistor windows, worst difference in % of 0.9 V |
 | engine_sim | engine_bench | the trim engine's RTL in Icarus around the model's trim view (`model/trim_sense.sv`): offsets on both sides of code boundaries, both signs, both ends of the span, three DAC steps and three supplies, each against the code that the rule gives |
 | engine_reset | engine_reset | the engine from unknown inputs and state through reset, unknown or floating outputs counted |
 | engine_flow | engine_setup, engine_hold, engine_route | the engine through the PDK's stock OpenROAD flow, routed and timed at the slow and fast libraries with a 5 % derate (`flow/engine.py`) |
@@ -184,7 +184,9 @@ runs). Every whole-macro deck drives digital inputs from 1 ns edges through
 100 ohm and the specification's load (`benches/whole_macro.inc`). Power and
 fullscale feed every supply, ground, reference and output pin through 0.1 ohm
 and 1 nH (`benches/packaged_loop.inc`), against on-chip decoupling damped by
-series rppd on VDDA, VDDP and VREF. The pins made those runs 1.6 to 1.9 times
+series rppd on VDDA, VDDP and VREF. The fullscale bench runs gear integration,
+because trapezoidal steps rang on the comparator's blanking latch at the
+ff_wcs_cold crossing (doc/design_notes.rst). The pins made those runs 1.6 to 1.9 times
 as long, so dc, idle, tone and trim keep 0.1 ohm pins without the 1 nH
 (`benches/full_loop.inc`). The tone runs at reltol 1e-3, which moved its
 amplitude error by about 0.05 % at most against 1e-4; every other whole-macro
@@ -213,10 +215,10 @@ then measured on transistors at 27 C and 1.2 V and held at 0 and 70 C, 1.1
 and 1.32 V. Every window runs in a process forked from the loaded circuit,
 each process prints the mismatch of two master-bias devices, and the bench
 fails unless all seven agree. Each window covers 5 carrier periods from
-3.4 us after its operating point, takes off the charge that it leaves on C1,
+1.8 us after its operating point, takes off the charge that it leaves on C1,
 and is read twice, half a stream period apart, so the idle stream's partial
 cycles at its ends balance. It runs at a 1 ns step, at which every window of
-one sample agreed with reltol 1e-5 within 0.16 mV (doc/ci_time.rst). Each
+two samples agreed with reltol 1e-5 within 0.19 mV (doc/ci_time.rst). Each
 hold ramps its supply from 1.2 V.
 
 ## Area
