@@ -1,23 +1,22 @@
 """Agreement of the real-number model with the transistors on DC output.
 
-    python3 -m dabtrim.agreement [--step 1n]
+    python3 -m dabtrim.agreement
 
 Runs from signoff as a command bench at one corner: the block parameters, the
-whole macro at densities 0.25 and 0.75 from the settled start (each in a
-process of its own), and the model with the same bits.
+dc bench's transient of the whole macro (density 0.25 from the settled start,
+then 0.75), and the model on constant streams of both densities.
 """
 
-import argparse
 import os
 from pathlib import Path
 
 import numpy as np
 
-from . import CARRIER_PERIOD
+from . import CARRIER_PERIOD, fullloop
 from .fullloop import quiet_window
 from .measure import balanced_average, pairs_per_period, stream_mean
-from .session import Session, supervised
-from .stream import modulate, pwl_points, schedule, write_source
+from .session import supervised
+from .stream import modulate, schedule
 from .trim import collect_file, fork_run
 from .waveform import MeasureError, command, print_figure, read_table
 
@@ -27,23 +26,22 @@ SEED = 1
 DENSITIES = (0.25, 0.75)
 FULL_SCALE = 0.9
 
-# The transistors run one transient, as the dc bench does: density 0.25 from the settled start,
-# then 0.75 from STEP_AT. At slow_cold the operating point from the settled start at 0.75 fails
-# (gmin and source stepping) and the bridge stays latched high, while the start at 0.25 holds
-# at every corner. Each window takes off the charge that it leaves on C1, and is the first
-# with quiet ends (dabtrim.fullloop.window_starts) within a carrier period of its planned
-# start. On 62 us runs of this transient at tt and slow_cold, 5-period windows with quiet ends
-# read within 0.2 mV of one another from 2 us after the settled start on, and within 0.4 mV
-# from 8 us after the step on, against 2.9 mV with any ends (doc/ci_time.rst).
+# The transistors are the dc bench's transient (dabtrim.run keeps it, so at a corner it runs
+# once for both benches): density 0.25 from the settled start, then 0.75 from the step. At
+# slow_cold the operating point from the settled start at 0.75 fails (gmin and source
+# stepping) and the bridge stays latched high, while the start at 0.25 holds at every corner.
+# Each window takes off the charge that it leaves on C1, and is the first with quiet ends
+# (dabtrim.fullloop.window_starts) within a carrier period of its planned start. On 62 us runs
+# of this transient at tt and slow_cold, 5-period windows with quiet ends read within 0.2 mV of
+# one another from 2 us after the settled start on, and within 0.4 mV from 8 us after the step
+# on, against 2.9 mV with any ends (doc/ci_time.rst).
+(_, _), (STEP_AT, _) = fullloop.DC["segments"]
+STOP = fullloop.DC["stop"]
 LOW_START = 2.6 * US
-STEP_AT = 12.8 * US
 HIGH_START = STEP_AT + 8 * US
 PERIODS = 5
 SEARCH = CARRIER_PERIOD
-STOP = HIGH_START + SEARCH + PERIODS * CARRIER_PERIOD + 0.2 * US
 WINDOWS = {0.25: LOW_START, 0.75: HIGH_START}
-STEP = "5n"
-STATE = ["v(xdut.intp)", "v(xdut.intm)", "v(xdut.vgp)", "v(xdut.vgm)"]
 
 # The model starts from its own state and gives no C1 voltage, so it is read over a long
 # window once it has settled. The charge left on C1 at the ends moved 13-period windows of the
@@ -82,14 +80,6 @@ def agreement(transistor_errors, model_errors):
     return figures, max(figures)
 
 
-def deck(header, netlist, density, stream):
-    lines = ["dabtrim agreement", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT / "benches" / "full_loop.inc"}"', f'.include "{ROOT / "benches" / "trim_pins.inc"}"',
-             f'.include "{stream}"', "vsupply supply 0 {vdd}", f".param density={density}",
-             f'.include "{ROOT / "benches" / "settled_start.inc"}"', ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def transistor_windows(table, bits, time_constant):
     """Start, bridge average and its error against the stream of each density's window."""
     found = []
@@ -104,23 +94,18 @@ def transistor_windows(table, bits, time_constant):
     return found
 
 
-def transistor_run(place, header, netlist, bits, time_constant, step):
-    """The step run's windows (transistor_windows)."""
+def transistor_run(place, header, netlist, time_constant):
+    """The windows (transistor_windows) of the dc bench's transient at this corner."""
+    from .run import simulate
+
     place = Path(place)
-    stream = place / "stream.inc"
-    write_source(stream, "vdinbits", "dinbits", pwl_points(bits))
-    (place / "agreement.sp").write_text(deck(header, netlist, DENSITIES[0], stream))
-    os.chdir(place)
-    simulator = Session(place, place / "agreement.sp")
-    for line in ["set wr_singlescale", "set wr_vecnames", f"save v(outp) v(outm) {' '.join(STATE)}",
-                 f"tran {step} {STOP:.6e}", "let bridge = v(outp) - v(outm)",
-                 "let stored = (v(xdut.intm) - v(xdut.vgp)) - (v(xdut.intp) - v(xdut.vgm))",
-                 "wrdata window.dat bridge stored"]:
-        simulator.command(line)
-    return transistor_windows(read_table(place / "window.dat", ["bridge", "stored"]), bits, time_constant)
+    place.mkdir(parents=True, exist_ok=True)
+    simulate(place, "dc", header, netlist)
+    table = read_table(place / "dc.dat", ["bridge", "stored"])
+    return transistor_windows(table, fullloop.plan_bits(fullloop.DC), time_constant)
 
 
-def run(folder, header, netlist, step=STEP):
+def run(folder, header, netlist):
     from .blocks import extract
     from .model import simulate
 
@@ -128,11 +113,10 @@ def run(folder, header, netlist, step=STEP):
     params = extract(folder / "params", header, netlist)
     time_constant = params["rfb_ohm"] * params["c1_f"]
     streams = {density: stream_bits(density, MODEL_STOP + 1 * US) for density in DENSITIES}
-    step_stream = modulate(schedule(STOP + 1 * US, [(0, DENSITIES[0]), (STEP_AT, DENSITIES[1])]), SEED)
 
     # the transistors in a process of their own while the model runs
     def produce():
-        found = transistor_run(folder / "transistors", header, netlist, step_stream, time_constant, step)
+        found = transistor_run(folder / "transistors", header, netlist, time_constant)
         return " ".join(f"{start!r} {average!r} {error!r}" for start, average, error in found)
     pipe = fork_run(folder, "transistors", produce)
 
@@ -172,13 +156,12 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dabtrim.agreement")
-    parser.add_argument("--step", default=STEP)
-    step = parser.parse_args(argv).step
+    if argv:
+        raise MeasureError("usage: python3 -m dabtrim.agreement")
     folder, header, netlist = (os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST"))
     if not (folder and header and netlist):
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return supervised(lambda: report(run(folder, header, netlist, step)), folder)
+    return supervised(lambda: report(run(folder, header, netlist)), folder)
 
 
 if __name__ == "__main__":

@@ -6,12 +6,9 @@ Runs from signoff as a command bench (model_params) and writes $SIGNOFF_DIR/para
 """
 
 import argparse
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,15 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CLOCK_HZ
+from . import CLOCK_HZ, shared
 from .charge import SETTLE, bridge_charges, stream_charges
 from .measure import edges, period_average
 from .waveform import MeasureError, command, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-# model_thd and agreement need the same block runs at a corner; the first to ask runs them
-STORE = ROOT / "build" / "blocks"
 JOBS = 3
 # ngspice's own limit; the longest deck takes about a minute at tt
 TIMEOUT = 900
@@ -298,39 +293,22 @@ def duties(supply):
     return LEVEL_DUTIES[nearest]
 
 
-def run_key(header, netlist, corner, root=ROOT):
-    """A digest of all that the block runs read: the corner's header, the cells less their
-    comment lines, the corner, and the decks, cells and code of the project."""
-    digest = hashlib.sha256()
-    cells = "\n".join(line for line in Path(netlist).read_text().splitlines() if not line.lstrip().startswith("*"))
-    for text in (Path(header).read_text(), cells, repr(sorted(corner.items()))):
-        digest.update(text.encode() + b"\0")
-    for pattern in ("benches/model_*.sp", "cells/*.spice", "dabtrim/*.py"):
-        for path in sorted(root.glob(pattern)):
-            digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()[:32]
-
-
-def extract(folder, header, netlist, jobs=JOBS, corner=None, store=STORE):
-    """The model's parameters at the corner. Runs whose header, cells and corner are the same
-    share one set of block runs: the first runs them and keeps its parameters under store,
-    and the others wait for it on a lock and take them."""
+def extract(folder, header, netlist, jobs=JOBS, corner=None, store=shared.STORE):
+    """The model's parameters at the corner. model_thd and agreement need the same block runs:
+    the first bench at a corner runs them and keeps its parameters (dabtrim.shared), and the
+    other takes them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner or corner_from_environment()
-    key = run_key(header, netlist, corner)
-    Path(store).mkdir(parents=True, exist_ok=True)
-    kept = Path(store) / f"{key}.txt"
-    with open(Path(store) / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    name = "blocks_" + shared.key(header, netlist, repr(sorted(corner.items()))) + ".txt"
+    with shared.kept(name, store) as kept:
         if kept.is_file():
             params = read_params(kept)
             write_params(folder / "params.txt", params)
             print(f"# block runs: taken from another bench's runs with the same header, cells and corner ({kept})")
             return params
         params = run_blocks(folder, header, netlist, jobs, corner)
-        shutil.copyfile(folder / "params.txt", kept.with_suffix(".part"))
-        kept.with_suffix(".part").rename(kept)
+        shared.keep(folder / "params.txt", kept)
         return params
 
 

@@ -11,14 +11,17 @@ takes the corner's Rfb C1 from the passives block deck.
 
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
-from . import blocks, fullloop
+from . import blocks, fullloop, shared
 from .session import TRAN, Session, supervised
 from .waveform import MeasureError, command
 
 ROOT = Path(__file__).resolve().parents[1]
+# benches whose transient another bench reads: the agreement bench takes its windows from dc's
+SHARED = ("dc",)
 
 
 def deck_lines(path, seen=()):
@@ -56,10 +59,27 @@ def split_control(lines):
     return netlist, control
 
 
-def simulate(folder, bench, header, netlist):
+def simulate(folder, bench, header, netlist, store=shared.STORE):
+    """Runs the bench's deck in folder, which then holds BENCH.dat. The dc bench's transient
+    is kept (dabtrim.shared), because the agreement bench reads its windows from it too."""
+    folder = Path(folder)
     netlist_lines, control = split_control(deck_lines(ROOT / "benches" / f"{bench}.sp"))
     deck = [f"dabtrim {bench}", f'.include "{header}"', f'.include "{netlist}"', *netlist_lines, ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    if bench not in SHARED:
+        run_control(folder, control)
+        return
+    name = f"{bench}_" + shared.key(header, netlist, *netlist_lines, *control) + ".dat"
+    with shared.kept(name, store) as kept:
+        if kept.is_file():
+            shutil.copyfile(kept, folder / f"{bench}.dat")
+            print(f"# {bench} transient: taken from another bench's run of the same deck, header and cells ({kept})")
+            return
+        run_control(folder, control)
+        shared.keep(folder / f"{bench}.dat", kept)
+
+
+def run_control(folder, control):
     os.chdir(folder)
     session = Session(folder, folder / "run.sp")
     for line in control:

@@ -46,11 +46,12 @@ SETTLE = 1.8 * US
 PERIODS = 5
 WINDOW = PERIODS * 1.6 * US
 STOP = SETTLE + WINDOW + IDLE_PERIOD / 2 + 0.2 * US
-# At the other benches' 5 ns step a window at tt read 0.4 mV above a run at reltol 1e-6, and
-# a 1 ns step brings it within 0.07 mV for 1.5 times the run time (doc/ci_time.rst). At this
-# step and reltol 1e-4 the seven windows of sample 1 read 0.06 to 0.16 mV above reltol 1e-5,
-# which took about twice as long.
-STEP = "1n"
+# At the other benches' 5 ns step a window at tt read 0.4 mV above a run at reltol 1e-6 on an
+# earlier design. On samples 1 and 2 at tt, against reltol 1e-5 at a 1 ns step, the fourteen
+# windows read 0.03 to 0.14 mV high at a 2 ns step, 0.07 to 0.19 mV at 1 ns and 0.07 to
+# 0.23 mV at 5 ns, every step choosing the same codes; 2 ns took 0.74 of the CPU time of 1 ns
+# (doc/ci_time.rst).
+STEP = "2n"
 # Rfb (200 kohm) times C1 (20.0 pF), typical at 27 C; 0.7 % apart at 0 C and 70 C
 FEEDBACK_RC = 4.0 * US
 STATE = ["v(xdut.intp)", "v(xdut.intm)", "v(xdut.vgp)", "v(xdut.vgm)"]

@@ -511,14 +511,105 @@ longer than it would alone):
      - 251 s
 
 The trim bench takes about 1100 CPU-seconds a sample, eight samples in CI,
-so it sets most of the budget. Against reltol 1e-5 (3951 s for the two
-samples), its windows at a 1 ns step read 0.07 to 0.19 mV high over the
-ten held and trimmed windows of samples 1 and 2, and at a 5 ns step
-(1498 s) 0.06 to 0.25 mV high, past the 0.2 mV that the bench allows, so the
-step stays at 1 ns. Read again from the same transients, windows from
-1.8 us instead of 3.4 us moved every one of the 28 windows (seven a sample,
-both samples, both tolerances) by at most 0.034 mV, so a window now runs
-10.05 us instead of 11.65 us. The model's block simulations ran twice at
-each corner, once for model_thd and once for agreement, on the same
-header, cells and corner; the first of the two now runs them and the other
-takes its parameters (``dabtrim.blocks.extract``).
+so it sets most of the budget. Read again from the same transients,
+windows from 1.8 us instead of 3.4 us moved every one of the 28 windows
+(seven a sample, samples 1 and 2, at reltol 1e-4 and 1e-5) by at most
+0.034 mV, so a window now runs 10.05 us instead of 11.65 us. The two
+samples were then run at a 5 ns and a 2 ns step (21:30 and 23:04), and
+each window from 1.8 us compared with the same window at reltol 1e-5 and a
+1 ns step (3951 CPU-seconds for the two samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, reltol 1e-4
+     - Windows above reltol 1e-5 (mV), fourteen windows
+     - Codes
+     - CPU time, two samples
+   * - 1 ns
+     - 0.065 to 0.189
+     - 33, 31
+     - 2210 s (to 11.65 us)
+   * - 2 ns
+     - 0.033 to 0.144
+     - 33, 31
+     - 1404 s (to 10.05 us)
+   * - 5 ns
+     - 0.072 to 0.232
+     - 33, 31
+     - 1498 s (to 11.65 us)
+
+At 2 ns every window sits nearer reltol 1e-5 than at 1 ns, or within
+0.03 mV of it, for 0.74 of the CPU time of 1 ns over the same span, so the
+trim bench now runs a 2 ns step. 5 ns reads up to 0.23 mV high, past the
+0.2 mV that the bench allows.
+
+The model's block simulations ran twice at each corner, once for model_thd
+and once for agreement, on the same header, cells and corner, and the
+agreement bench ran a 30.6 us whole-macro transient of its own beside the
+dc bench's 62 us transient of the same density step. Whichever of two
+benches reaches a corner first now runs such a simulation and keeps its
+result under build/shared, keyed by the header, the cells, the deck and the
+project's sources (``dabtrim/shared.py``); the other waits on a lock and
+takes it. The agreement bench reads its windows from the dc bench's
+transient (2.6 us after the settled start and 8 us after the step at
+31 us), and at tt read error_pct_fs 0.222 % against 0.219 % from its own
+transient (runs of 23:06).
+
+Clean-clone CI run at 22:09
+---------------------------
+
+The clean-clone CI run of 2026-12-23 at 22:09 (commit c6fc33f less the
+README, with the bank's n-well on VSSA, gear on the fullscale bench, the
+crossing configuration, trim windows from 1.8 us at a 1 ns step and the
+block runs shared) took 3097 s (51.6 minutes) and exited 0: 212 unit
+tests passed, SIGNOFF PASS for dabtrim (25 of 25 rows, 3 of 3 faults), for
+the crossing (2 of 2 rows) and for the integrator. signoff's spec check took
+2774 s and the faults 299 s. signoff starts the runs in the order of the
+rows, eight at a time, so the tones started 31.5 to 32.8 minutes in and
+ran 11.2 to 13.5 minutes each with cores left idle around them; the model
+fault, run after every row, took 5 minutes more. Wall time of each run
+(minutes after the first dc run started):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - Wall time
+   * - dc, four corners
+     - 0
+     - 13.3 to 16.7
+   * - trim samples 1 to 4, 5 to 8
+     - 0, 11.0 to 11.3
+     - 11.0 to 12.2
+   * - idle
+     - 13.2
+     - 12.1
+   * - power, four corners
+     - 14.7 to 23.2
+     - 7.0 to 12.7
+   * - fullscale, four corners
+     - 23.3 to 25.3
+     - 7.2 to 8.5
+   * - model_thd, four corners
+     - 25.7 to 29.0
+     - 3.0 to 3.5
+   * - agreement, four corners
+     - 29.8 to 30.8
+     - 3.0 to 5.2
+   * - tone, four corners
+     - 31.5 to 32.8
+     - 11.2 to 13.5
+   * - integrator, four corners; engine_flow
+     - 34.1 to 37.2
+     - 2.4 to 3.6
+   * - fullscale at ff_wcs_cold (signoff/crossing.toml)
+     - 0
+     - 20.5
+
+The longest single run was the crossing's fullscale run, 20.5 minutes,
+under the 25 minutes that a run may take. The run took longer than the 45
+minutes that CI may take, because everything before the tones in the order
+of the rows decides when they start; the trim step and the shared dc
+transient above take about 50 CPU-minutes out of that part.

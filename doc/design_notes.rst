@@ -665,7 +665,9 @@ Second pulse pair at the ff_wcs_cold crossing
    21:02 and 21:31, nine to eleven benches at once). Gear at trtol 50 took
    half the CPU time (226 against 448 s at tt, side by side at 22:00) and
    read within 0.2 mV at tt, but 5.5 mV lower at ff_wcs_cold, where the
-   switches ring hardest, so the bench keeps trtol 7. The crossing is a CI configuration of its own,
+   switches ring hardest; trtol 20 took 0.72 of the time (282 against 394 s
+   side by side at 23:04) and read 2.7 mV lower there. The bench keeps
+   trtol 7. The crossing is a CI configuration of its own,
    ``signoff/crossing.toml``, with the fullscale bench's two rows there.
 
 Dead-time step read mid dead time

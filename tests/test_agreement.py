@@ -88,6 +88,7 @@ def test_transistor_windows_without_switching_fail():
 
 
 def test_transistor_windows_past_the_run_fail():
-    table = step_run([(0, -0.45), (agreement.STEP_AT, 0.45)], stop=agreement.STOP - 2e-6)
+    inside_high_window = agreement.HIGH_START + agreement.PERIODS * CARRIER_PERIOD - 2e-6
+    table = step_run([(0, -0.45), (agreement.STEP_AT, 0.45)], stop=inside_high_window)
     with pytest.raises(MeasureError):
         agreement.transistor_windows(table, step_bits(), 4e-6)

@@ -126,18 +126,6 @@ def _corner_files(tmp_path, cells_text):
     return header, netlist
 
 
-def test_run_key_skips_comments_and_follows_the_cells(tmp_path):
-    corner = {"vdd": 1.2, "vref": 0.9, "temp": 27.0}
-    header, netlist = _corner_files(tmp_path, "* The cells of bench model_thd\nr1 a b 1k\n")
-    first = blocks.run_key(header, netlist, corner)
-    netlist.write_text("* The cells of bench agreement\nr1 a b 1k\n")
-    assert blocks.run_key(header, netlist, corner) == first
-    netlist.write_text("* The cells of bench agreement\nr1 a b 2k\n")
-    assert blocks.run_key(header, netlist, corner) != first
-    netlist.write_text("* The cells of bench agreement\nr1 a b 1k\n")
-    assert blocks.run_key(header, netlist, corner | {"temp": 70.0}) != first
-
-
 def test_second_extract_takes_the_first_ones_parameters(tmp_path, monkeypatch):
     corner = {"vdd": 1.2, "vref": 0.9, "temp": 27.0}
     header, netlist = _corner_files(tmp_path, "r1 a b 1k\n")
@@ -155,9 +143,10 @@ def test_second_extract_takes_the_first_ones_parameters(tmp_path, monkeypatch):
     second = blocks.extract(tmp_path / "b", header, netlist, corner=corner, store=store)
     assert len(calls) == 1 and first == second
     assert blocks.read_params(tmp_path / "b" / "params.txt") == first
+    blocks.extract(tmp_path / "c", header, netlist, corner=corner | {"temp": 70.0}, store=store)
     netlist.write_text("r1 a b 2k\n")
-    blocks.extract(tmp_path / "c", header, netlist, corner=corner, store=store)
-    assert len(calls) == 2
+    blocks.extract(tmp_path / "d", header, netlist, corner=corner, store=store)
+    assert len(calls) == 3
 
 
 def test_failed_block_runs_leave_nothing_to_take(tmp_path, monkeypatch):
@@ -171,4 +160,4 @@ def test_failed_block_runs_leave_nothing_to_take(tmp_path, monkeypatch):
     store = tmp_path / "store"
     with pytest.raises(MeasureError):
         blocks.extract(tmp_path / "a", header, netlist, corner=corner, store=store)
-    assert not list(store.glob("*.txt"))
+    assert not [path for path in store.iterdir() if not path.name.endswith(".lock")]

@@ -79,3 +79,29 @@ def test_feedback_time_constant_off_its_range_fails(tmp_path, monkeypatch, value
     monkeypatch.setattr(blocks, "run_deck", fake_deck(values, []))
     with pytest.raises(MeasureError):
         feedback_time_constant(tmp_path, tmp_path / "header.spice", CASES / "blocks_netlist.spice")
+
+
+def test_dc_transient_runs_once_for_two_benches(tmp_path, monkeypatch):
+    from dabtrim import run
+
+    project = tmp_path / "project"
+    (project / "benches").mkdir(parents=True)
+    (project / "benches" / "dc.sp").write_text("title\nr1 a 0 1k\n.control\ntran 5n 62u\nwrdata dc.dat v(a)\n.endc\n.end\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* The cells of bench dc\n")
+    runs = []
+
+    def fake_control(folder, control):
+        runs.append(control)
+        (folder / "dc.dat").write_text("time a\n0 1\n")
+
+    monkeypatch.setattr(run, "ROOT", project)
+    monkeypatch.setattr(run, "run_control", fake_control)
+    store = tmp_path / "store"
+    for name in ("dc", "agreement"):
+        (tmp_path / name).mkdir()
+        netlist.write_text(f"* The cells of bench {name}\n")
+        run.simulate(tmp_path / name, "dc", header, netlist, store=store)
+    assert len(runs) == 1
+    assert (tmp_path / "agreement" / "dc.dat").read_text() == "time a\n0 1\n"

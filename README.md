@@ -173,7 +173,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` and prints
 | ota1_loop, ota1_cm, ota2_loop, ota2_cm, bias_loop | stability rows | loop gain by double injection with the real loads and a bench DC servo; the least margin over every unity crossing above 1 Hz |
 | startup | bias_startup | master bias from a 100 us and from a 1 us supply ramp |
 | model_thd | thd, thd_stretch | block simulations at the corner give the model its parameters (`dabtrim.blocks`), then the real-number model runs a 1 kHz, -3 dBFS stream for 0.5 ms and two signal periods, THD of the bridge difference |
-| agreement | model_agreement | the same block simulations (the first of the two benches at a corner runs them, the other takes its parameters), the whole macro at density 0.25 from a settled start and 0.75 after a step, and the model on constant streams of both densities; each side against its own stream's mean, C1's charge taken off the transistor windows, worst difference in % of 0.9 V |
+| agreement | model_agreement | the same block simulations (the first of the two benches at a corner runs them, the other takes its parameters), the dc bench's transient of the whole macro (density 0.25 from a settled start, 0.75 after the step; whichever of the two benches comes first at a corner runs it and the other reads it, `dabtrim/shared.py`), and the model on constant streams of both densities; each side against its own stream's mean, C1's charge taken off the transistor windows, worst difference in % of 0.9 V |
 | engine_sim | engine_bench | the trim engine's RTL in Icarus around the model's trim view (`model/trim_sense.sv`): offsets on both sides of code boundaries, both signs, both ends of the span, three DAC steps and three supplies, each against the code that the rule gives |
 | engine_reset | engine_reset | the engine from unknown inputs and state through reset, unknown or floating outputs counted |
 | engine_flow | engine_setup, engine_hold, engine_route | the engine through the PDK's stock OpenROAD flow, routed and timed at the slow and fast libraries with a 5 % derate (`flow/engine.py`) |
@@ -217,8 +217,8 @@ each process prints the mismatch of two master-bias devices, and the bench
 fails unless all seven agree. Each window covers 5 carrier periods from
 1.8 us after its operating point, takes off the charge that it leaves on C1,
 and is read twice, half a stream period apart, so the idle stream's partial
-cycles at its ends balance. It runs at a 1 ns step, at which every window of
-two samples agreed with reltol 1e-5 within 0.19 mV (doc/ci_time.rst). Each
+cycles at its ends balance. It runs at a 2 ns step, at which every window of
+two samples agreed with reltol 1e-5 within 0.14 mV (doc/ci_time.rst). Each
 hold ramps its supply from 1.2 V.
 
 ## Area
