@@ -2,12 +2,15 @@ CI time
 =======
 
 CI runs ``make test``: the unit tests, the integrator layout from its script,
-its extraction with the fingers merged back, and then ``signoff run`` on both
-configurations in ``signoff/`` with one ngspice thread a run on all cores.
-``signoff/integrator.toml`` (DRC, LVS, the noise of the drawn integrator and
-its layout fault) runs beside ``signoff/dabtrim.toml``, whose last runs leave
-cores idle. Almost all of the time goes into the whole-macro transients of
-``signoff/dabtrim.toml``, so their simulation rate sets the budget.
+its extraction with the fingers merged back, and then ``signoff run`` on the
+three configurations in ``signoff/`` with one ngspice thread a run on all
+cores. ``signoff/integrator.toml`` (DRC, LVS, the noise of the drawn
+integrator and its layout fault) and ``signoff/crossing.toml`` (the fullscale
+bench at the ff_wcs_cold crossing) run beside ``signoff/dabtrim.toml``, whose
+last runs leave cores idle. Almost all of the time goes into the whole-macro
+transients of ``signoff/dabtrim.toml``, so their simulation rate sets the
+budget. The latest clean-clone run, of 2026-12-23 at 23:15, took 42.3
+minutes (the last section).
 
 Simulation rate
 ---------------
@@ -613,3 +616,60 @@ under the 25 minutes that a run may take. The run took longer than the 45
 minutes that CI may take, because everything before the tones in the order
 of the rows decides when they start; the trim step and the shared dc
 transient above take about 50 CPU-minutes out of that part.
+
+Clean-clone CI run at 23:15
+---------------------------
+
+The clean-clone CI run of 2026-12-23 at 23:15 (commit e78fe9b: the above,
+with the trim bench at a 2 ns step and the agreement bench on the dc bench's
+transient) took 2536 s (42.3 minutes) on eight cores and exited 0: 215 unit
+tests passed, SIGNOFF PASS for dabtrim (25 of 25 rows, 3 of 3 faults), for
+the crossing (2 of 2 rows) and for the integrator. signoff's spec check took
+2239 s and the faults 277 s. Nothing else ran on the machine. Wall time of
+each run (minutes after the first dc run started):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - Wall time
+   * - dc, four corners
+     - 0
+     - 12.7 to 17.5
+   * - trim samples 1 to 4, 5 to 8
+     - 0, 8.7 to 9.0
+     - 8.7 to 9.5
+   * - idle
+     - 12.7
+     - 9.0
+   * - power, four corners
+     - 13.6 to 18.0
+     - 4.9 to 8.7
+   * - fullscale, four corners
+     - 18.1 to 21.7
+     - 6.2 to 7.6
+   * - model_thd, four corners (the block runs of both model benches)
+     - 21.8 to 24.4
+     - 2.5 to 3.1
+   * - agreement, four corners (block parameters and dc transient taken)
+     - 24.6 to 25.2
+     - 0.6 to 1.3
+   * - tone, four corners
+     - 25.5 to 25.7
+     - 9.3 to 11.6
+   * - integrator, four corners; engine_flow
+     - 26.6 to 29.2
+     - 2.3 to 3.1
+   * - fullscale at ff_wcs_cold (signoff/crossing.toml)
+     - 0
+     - 18.6
+
+The tones started six minutes earlier than at 22:09 and the spec check took
+535 s less. The longest single run was the crossing's fullscale run, 18.6
+minutes, and then dc at fast_cold, 17.5 minutes, under the 25 minutes that
+a run may take. The wall time is inside the 45 minutes that CI may take and
+above the aim of 30 minutes. What is left past the aim is mostly the order:
+the tones take about ten minutes on their own at the end, and the model
+fault, which runs the block simulations of the patched integrator at every
+corner after all rows, about five.

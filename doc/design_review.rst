@@ -233,19 +233,21 @@ whole-macro runs at tt. Its findings and what became of them so far:
      - CI took 87 minutes, with about 28 simulations on the eight cores for
        the first 40 minutes, before the model's benches and the flow are in.
      - high
-     - Partly done. Whole-macro runs simulate Magic's extraction with its
-       fingers merged back into one device each (``dabtrim.merge``, built by
-       ``make merged`` and given as the integrator's ``extracted`` netlist
-       in signoff/dabtrim.toml only), 1.45 times faster on the dc bench. Trim
-       windows are 5 carrier periods, each read as a pair half a stream
-       period apart. The tone runs at reltol 1e-3. With the model's benches,
-       the engine's flow and their faults in, the clean-clone CI run of
-       2026-12-23 at 13:34 took 38.5 minutes on eight cores, its longest
-       run 10.8 minutes (doc/ci_time.rst). On the bridge with parked gates
-       the clean-clone run of 18:21 took 64 minutes, every whole-macro
-       simulation about 1.6 times as long, its longest run 18.5 minutes.
-       Open: CI is over its 45 minutes again.
-     - doc/ci_time.rst; ``tests/test_merge.py``
+     - Done. Whole-macro runs simulate Magic's extraction with its fingers
+       merged back into one device each (``dabtrim.merge``, built by ``make
+       merged`` and given as the integrator's ``extracted`` netlist in
+       signoff/dabtrim.toml only), 1.45 times faster on the dc bench. Trim
+       windows are 5 carrier periods from 1.8 us at a 2 ns step, each read
+       as a pair half a stream period apart; the tone runs at reltol 1e-3.
+       model_thd and agreement share one set of block simulations a corner,
+       and agreement reads the dc bench's transient (``dabtrim.shared``).
+       The parked-gate bridge had made the power bench twice as long, because
+       with the MIM bank gone the analog rails rang on their pins; the bank's
+       n-well now ties to the substrate (VSSA). The clean-clone CI run of
+       2026-12-23 at 23:15 took 42.3 minutes on eight cores with every model
+       and engine bench in, its longest run 18.6 minutes (doc/ci_time.rst).
+       Open: the aim of 30 minutes.
+     - doc/ci_time.rst; ``tests/test_merge.py``, ``tests/test_shared.py``
    * - E2
      - The bridge's clamps are Schottky diodes, outside the specification's
        device list.
@@ -268,12 +270,15 @@ whole-macro runs at tt. Its findings and what became of them so far:
      - The bench servo's integral has a DC gain of 2400 instead of 2.4e6,
        and the operating point holds at the four corners and the three
        crossings. The guard also reads the virtual grounds, the servo and the
-       supply current. doc/crossings.rst comes from a run of 2026-12-23 at
-       17:37 on the present design (merged integrator, bridge with parked
-       gates, settled DC windows), in which vg_bridge_charge and every other
-       row were met at the three crossings except one_pulse_per_period at
-       ff_wcs_cold, which reads 2 and stands in signoff/pending.
-     - integrator bench at every corner; make crossings
+       supply current. ``make crossings`` on the present design met every
+       row at the three crossings but one_pulse_per_period at ff_wcs_cold,
+       which read 2: trapezoidal steps rang on the comparator's blanking
+       latch (design notes). The fullscale bench now runs gear, reads 1 there,
+       and ``signoff/crossing.toml`` keeps that case in CI (SIGNOFF PASS in
+       the run of 23:15, switch_voltage_fullscale 1.575 V). doc/crossings.rst
+       is regenerated on the present design.
+     - integrator bench at every corner; ``signoff/crossing.toml``; make
+       crossings
    * - E4
      - The VDDP decoupling is 1.17 nF of MIM, most of the macro's area.
      - medium

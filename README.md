@@ -34,62 +34,60 @@ application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The figures below are from the earlier bridge, with Schottky clamps on its
-outputs and a MIM bank on VDDP. The clean-clone CI run of 2026-12-23 at
-18:21 on the present bridge failed only in model_thd and agreement at
-slow_cold, where the model's bridge deck read its dead-time step at the
-wrong moment (doc/design_notes.rst), and took longer than the 45 minutes
-that CI may take (doc/ci_time.rst). The deck is mended; CI has not been run
-again on it.
-
-Figures come from the clean-clone CI run of 2026-12-23 at 13:34 (`.ci/run`
-with an empty HOME, commit 5deb19e, 38.5 minutes on eight cores, see
+Figures come from the clean-clone CI run of 2026-12-23 at 23:15 (`.ci/run`
+with an empty HOME, commit e78fe9b, 42.3 minutes on eight cores, see
 doc/ci_time.rst). It ended SIGNOFF PASS for dabtrim (every row of the
-specification and the three planted faults) and SIGNOFF PASS for the drawn
-integrator. Every whole-macro figure simulates the extracted first
-integrator, with its fingers merged back, and the other blocks from their
-schematics. The integrator bench simulates the extracted integrator too,
-with OTA1 and the assistants beside it from their schematics. Noise and the
-stability rows run on the schematics of their blocks, and noise_drawn on the
-extracted integrator alone. The model's rows take their parameters from
-block simulations at the same corner. Where the run's record gave only the
-spread over the corners, the row gives the tt figure and the range; the
-datasheet has every row with its minimum, typical and maximum.
+specification and the three planted faults), for the ff_wcs_cold crossing
+and for the drawn integrator. Every whole-macro figure simulates the
+extracted first integrator, with its fingers merged back, and the other
+blocks, the bridge with its switch gates parked near threshold in the dead
+time among them, from their schematics. The integrator bench simulates the
+extracted integrator too, with OTA1 and the assistants beside it from their
+schematics. Noise and the stability rows run on the schematics of their
+blocks, and noise_drawn on the extracted integrator alone. The model's rows
+take their parameters from block simulations at the same corner. Where a
+row's figures differ little over the corners, the table gives the tt
+figure and the range; doc/characteristics.rst has every row with its
+minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_error (%) | at most 3 | 1.27 | 1.73 | 1.80 | 0.39 | extracted integrator | met |
-| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.16 worst | | | | extracted integrator, code from the engine RTL | met |
-| offset_untrimmed (mV) | reported | 0.01 to 1.85 | | | | extracted integrator | |
-| idle_current (uA) | at most 500 | 301 | | | | extracted integrator | met |
-| efficiency (%) at 8 mW | at least 75 (stretch 85) | 89.3 | 89.6 | 88.4 | 89.4 | extracted integrator, 1 nH pins | met |
-| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | extracted integrator, 1 nH pins | met |
-| switch_voltage (V) | at most 1.8 | 1.56, 1.43 to 1.69 over the corners | | | | extracted integrator, 1 nH pins | met |
-| switch_voltage_fullscale (V) | at most 1.8 | 1.55, 1.42 to 1.69 over the corners | | | | extracted integrator, 1 nH pins | met |
-| thd (dB, 1 kHz, -3 dBFS) | at most -60 (stretch -70) | -78.95 | -75.61 | -75.38 | -81.46 | model | met |
-| model_agreement (% of 0.9 V) | at most 1 | 0.087 | 0.052 | 0.060 | 0.101 | model against extracted integrator | met |
-| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.85 | | | | extracted integrator | met |
-| function, 6.25 kHz tone error (%) | at most 5 | 0.85 | 1.30 | 1.28 | 0.66 | extracted integrator | met |
-| dc_overshoot (%) | at most 25 | 10.8, 10.8 to 14.8 over the corners | | | | extracted integrator | met |
-| vg_bridge_charge (fC) | at most 3 | 0.96, 0.53 to 1.33 over the corners | | | | extracted integrator | met |
+| gain_error (%) | at most 3 | 0.53 | 0.48 | 0.57 | 0.52 | extracted integrator | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.37 worst | | | | extracted integrator, code from the engine RTL | met |
+| offset_untrimmed (mV) | reported | 0.06 to 1.90 | | | | extracted integrator | |
+| idle_current (uA) | at most 500 | 318 | | | | extracted integrator | met |
+| efficiency (%) at 8 mW | at least 75 (stretch 85) | 89.4 | 89.6 | 88.7 | 89.1 | extracted integrator, 1 nH pins | met |
+| one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | extracted integrator, 1 nH pins; also 1 at the ff_wcs_cold crossing | met |
+| switch_voltage (V) | at most 1.8 | 1.44 | 1.32 | 1.36 | 1.52 | extracted integrator, 1 nH pins | met |
+| switch_voltage_fullscale (V) | at most 1.8 | 1.48 | 1.33 | 1.37 | 1.57 | extracted integrator, 1 nH pins; 1.58 at the ff_wcs_cold crossing | met |
+| thd (dB, 1 kHz, -3 dBFS) | at most -60 (stretch -70) | -79.47 | -76.20 | -75.51 | -81.93 | model | met |
+| model_agreement (% of 0.9 V) | at most 1 | 0.222 | 0.113 | 0.198 | 0.236 | model against extracted integrator | met |
+| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.86 | | | | extracted integrator | met |
+| function, 6.25 kHz tone error (%) | at most 5 | 0.86 | 1.25 | 1.26 | 0.62 | extracted integrator | met |
+| dc_overshoot (%) | at most 25 | 12.7 | 14.3 | 15.8 | 17.2 | extracted integrator | met |
+| vg_bridge_charge (fC) | at most 3 | 0.96 | 1.33 | 0.53 | 1.07 | extracted integrator | met |
 | noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | schematic | met |
 | noise_drawn (uVrms, integrator alone) | at most 60 | 26.1, 23.4 to 29.8 over the corners | | | | extracted integrator | met |
-| ota1_stability (deg) | at least 45 | 86.2 to 90.8 over the corners | | | | schematic | met |
+| ota1_stability (deg) | at least 45 | 88.6 | 90.3 | 86.2 | 90.8 | schematic | met |
 | ota1_cm_stability (deg) | at least 45 | 64.2 to 76.3 over the corners | | | | schematic | met |
-| ota2_stability (deg) | at least 45 | 91.9 to 92.5 over the corners | | | | schematic | met |
-| ota2_cm_stability (deg) | at least 45 | 67.5 to 82.7 over the corners | | | | schematic | met |
-| bias_stability (deg) | at least 45 | 61.1 to 74.9 over the corners | | | | schematic | met |
-| bias_startup (us, slower of the two ramps) | at most 20 | 2.1 to 5.6 over the corners | | | | schematic | met |
+| ota2_stability (deg) | at least 45 | 92.2 | 92.1 | 92.5 | 91.9 | schematic | met |
+| ota2_cm_stability (deg) | at least 45 | 75.7 | 81.9 | 82.7 | 67.5 | schematic | met |
+| bias_stability (deg) | at least 45 | 68.4 | 70.1 | 74.9 | 61.1 | schematic | met |
+| bias_startup (us, slower of the two ramps) | at most 20 | 3.23 | 5.57 | 4.89 | 2.15 | schematic | met |
 | engine_bench (failed checks) | 0 | 0 | | | | engine RTL against the model's trim view | met |
 | engine_reset (unknown outputs) | 0 | 0 | | | | engine RTL | met |
 | engine_setup, engine_hold (ns) | at least 0 | 28.65, 0.118 | | | | routed engine, slow and fast libraries, 5 % derate | met |
 | engine_route (violations) | 0 | 0 | | | | routed engine | met |
 
+The power and fullscale runs also print each rail's worst excursion from its
+pin: VDDP 3.5 to 5.7 %, VDDA 0.23 to 0.38 % and VREF 0.51 to 0.75 % over the
+corners, inside the 10 % that the bank is sized for.
+
 noise_drawn is from `signoff run signoff/integrator.toml` of the same run,
 which also holds the drawn integrator to zero DRC errors and an LVS match and
 catches the planted layout fault. In the trim bench each of the eight
 samples took its code from the engine's RTL, and the trimmed offsets sit
-within 1.16 mV of zero in every sample over supply and temperature.
+within 1.37 mV of zero in every sample over supply and temperature.
 vg_bridge_charge is the virtual-ground error charge per bridge edge of the
 first integrator; the sense delay that brings it under 3 fC on the drawn
 integrator is in doc/design_notes.rst. The crossing corners are in
@@ -233,10 +231,17 @@ least 0.44 mm2, before the spacing and wiring of the blocks still to draw.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is
-not built yet. It holds one item: one_pulse_per_period reads 2 at the
-ff_wcs_cold crossing, outside the sign-off corners (doc/crossings.rst). Every cell places only sg13_lv devices,
-rppd resistors and cap_cmim capacitors (with the kit's cparasitic wire
-loads), which `tests/test_devices.py` checks.
+not built yet. It holds no item: every row of the specification is met at
+the four corners, and one_pulse_per_period, which once read 2 at the
+ff_wcs_cold crossing, is met there and held in CI by
+`signoff/crossing.toml`. Every cell places only sg13_lv devices, rppd
+resistors and cap_cmim capacitors (with the kit's cparasitic wire loads),
+which `tests/test_devices.py` checks.
+
+CI took 42.3 minutes on eight cores, inside the 45 minutes that it may take
+but above the aim of 30 minutes. signoff starts the runs in the order of the
+specification's rows, so the four tone runs start after everything before
+them and end the run (doc/ci_time.rst).
 
 `signoff run signoff/integrator.toml --release` ended SIGNOFF PASS on
 2026-12-23 at 14:50. `--release` was not run on `signoff/dabtrim.toml`,
