@@ -472,7 +472,8 @@ bridge with clamps, with 6289 and 6253 timepoints: the drive's extra
 devices cost about 12 % a step and no steps. The power deck, whose pins
 are 1 nH each, took twice the steps on the present bridge: 8188 timepoints
 for its first 3 us against 4541, with about a hundred steps under 100 ps
-at every stream edge against forty. Swapping the banks showed the cause:
+at every stream edge against forty. Swapping the banks and tying the two
+grounds together showed the cause:
 with the MIM bank's bottom plates gone, nothing tied the analog rails to
 the bridge's, and the analog part rang on its own pins (design notes,
 Analog rails floating on their pins). With the bank's n-well on the
@@ -542,10 +543,11 @@ each window from 1.8 us compared with the same window at reltol 1e-5 and a
      - 33, 31
      - 1498 s (to 11.65 us)
 
-At 2 ns every window sits nearer reltol 1e-5 than at 1 ns, or within
-0.03 mV of it, for 0.74 of the CPU time of 1 ns over the same span, so the
-trim bench now runs a 2 ns step. 5 ns reads up to 0.23 mV high, past the
-0.2 mV that the bench allows.
+At 2 ns ten of the fourteen windows sit nearer reltol 1e-5 than at 1 ns,
+and the other four no more than 0.03 mV further from it. The 2 ns runs took
+0.74 of the CPU time of the 1 ns runs scaled to the same span (the two ran
+at different loads of the machine), so the trim bench now runs a 2 ns step.
+5 ns reads up to 0.23 mV high, past the 0.2 mV that the bench allows.
 
 The model's block simulations ran twice at each corner, once for model_thd
 and once for agreement, on the same header, cells and corner, and the

@@ -175,12 +175,13 @@ Typical curves
 --------------
 
 Efficiency against load power, transistors at tt (``make efficiency-curve``,
-run on 2026-12-23 from the working tree of this release). The efficiency row
-stays above 75 % from about 1.7 mW up, and at 8.00 mW it reads 89.3 %. This curve and
-the model's records below were run on the earlier bridge, whose outputs were
-clamped by Schottky diodes and whose VDDP bank was MIM. They were not run
-again on the present bridge, whose efficiency at 8 mW in the power runs of 2026-12-23 (extracted integrator, other blocks from their schematics)
-moved by 0.06 points at tt and at most 0.43 points at the other corners.
+run on 2026-12-23 from 23:58 at commit e78fe9b, on the present bridge with
+its switch gates parked near threshold in the dead time): 65.0 % at
+0.86 mW, 78.0 % at 1.95 mW, 84.0 % at 3.46 mW, 87.5 % at 5.40 mW, 89.4 % at
+8.00 mW and 90.3 % at 10.59 mW. The efficiency row stays above 75 % from
+about 1.7 mW up. The model's records below were run on the earlier bridge,
+whose outputs were clamped by Schottky diodes and whose VDDP bank was MIM,
+and were not run again on the present one.
 
 .. image:: efficiency.png
 

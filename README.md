@@ -97,11 +97,12 @@ Longer runs outside CI, recorded in the datasheet: `make tester` over 32
 mismatch samples at tt (2174 s, 2026-12-23) chose codes 31 (4 samples), 32
 (12), 33 (8), 34 (7) and 35 (1), with untrimmed offsets from -3.82 to +1.61 mV
 (sigma 1.21 mV) and trimmed offsets from -0.40 to +0.83 mV (sigma 0.38 mV).
-`make efficiency-curve` on transistors at tt gave 65.6 % at 0.87 mW, 78.4 %
-at 1.96 mW, 84.2 % at 3.46 mW, 87.7 % at 5.41 mW, 89.3 % at 8.00 mW and
-90.2 % at 10.60 mW. Both ran on the earlier bridge, with Schottky clamps on
-its outputs and a MIM bank on VDDP, and were not run again on the present
-one; so were the model's long records.
+`make efficiency-curve` on transistors at tt, on the present bridge
+(2026-12-23 from 23:58), gave 65.0 % at 0.86 mW, 78.0 % at 1.95 mW, 84.0 % at
+3.46 mW, 87.5 % at 5.40 mW, 89.4 % at 8.00 mW and 90.3 % at 10.59 mW. The
+tester spread ran on the earlier bridge, with Schottky clamps on its outputs
+and a MIM bank on VDDP, and was not run again on the present one; so were the
+model's long records.
 
 ## Setting up and running
 
