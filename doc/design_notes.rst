@@ -525,7 +525,7 @@ MIM bank sized for the clamps
    In the whole macro the VDDP excursion grew from 2.8 to 4.3% with the MIM
    bank to 3.8 to 5.7% with the MOS bank, and VREF's from 0.3 to 0.5% to 1.9
    to 2.6%, all inside 10%. The MIM bank's bottom-plate loads (2 x 58 pF to
-   VSSA) are gone with it. The MOS bank's n-well is counted as 9 pF to VSSP.
+   VSSA) are gone with it. The MOS bank's n-well was counted as 9 pF to VSSP (next note).
    The idle current at tt rose from 312.7 to 318.3 uA, about the bank's gate
    current.
 

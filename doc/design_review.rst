@@ -275,8 +275,11 @@ whole-macro runs at tt. Its findings and what became of them so far:
        which read 2: trapezoidal steps rang on the comparator's blanking
        latch (design notes). The fullscale bench now runs gear, reads 1 there,
        and ``signoff/crossing.toml`` keeps that case in CI (SIGNOFF PASS in
-       the run of 23:15, switch_voltage_fullscale 1.575 V). doc/crossings.rst
-       is regenerated on the present design.
+       the run of 23:15, switch_voltage_fullscale 1.575 V). ``make
+       crossings`` again on the present design (2026-12-23 23:58 to 00:21,
+       commit e78fe9b, doc/crossings.rst) met every row at the three
+       crossings, vg_bridge_charge at most 2.43 fC (ff_low_hot) and
+       switch_voltage_fullscale at most 1.575 V.
      - integrator bench at every corner; ``signoff/crossing.toml``; make
        crossings
    * - E4
