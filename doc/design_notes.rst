@@ -669,6 +669,8 @@ Second pulse pair at the ff_wcs_cold crossing
    side by side at 23:04) and read 2.7 mV lower there. The bench keeps
    trtol 7. The crossing is a CI configuration of its own,
    ``signoff/crossing.toml``, with the fullscale bench's two rows there.
+   ``make crossings`` on this design (2026-12-23 23:58 to 00:21, commit
+   e78fe9b) met every row at the three crossings.
 
 Dead-time step read mid dead time
    The model's bridge deck read the outputs' step past their rails at the
