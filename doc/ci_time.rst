@@ -24,7 +24,7 @@ was a transistor of its own, 222 where the schematic has 82. Merged back
 into one device each (``dabtrim.merge``, design notes), one such run took
 62 to 70 s against 77 to 87 s, four of each in turn with the machine loaded
 by about eight other simulations, and the whole dc bench at tt took 337 s
-against 487 s side by side. The trim windows run at a 1 ns step: a trim
+against 487 s side by side. The trim windows ran at a 1 ns step: a trim
 sample of seven 13.25 us windows took 2153 CPU-seconds on Magic's
 extraction, 2.6 us a CPU minute.
 
@@ -133,7 +133,8 @@ roughly):
      - 339 s
 
 A 1 ns step or trtol 20 brings the window near reltol 1e-5, and the trim
-bench runs at a 1 ns step. KLU stopped on a singular matrix at the operating
+bench ran at a 1 ns step until the study of the later section (Rate of the
+parked-gate bridge), which put it at 2 ns. KLU stopped on a singular matrix at the operating
 point of a mismatch sample and is not used.
 
 Short windows
@@ -148,7 +149,8 @@ extraction with its seven 26 us transients kept, gave the worst difference
 from the 13-period window from 5 us, over the seven windows, of 0.100 mV at
 4 periods, 0.050 mV at 5, 0.108 mV at 6 and 0.080 mV at 8, each read from
 5 us. Every variant chose code 32, and the fingerprints agreed in every
-process. The bench reads 5 periods from 3.4 us, which ends each window a
+process. The bench read 5 periods from 3.4 us (from 1.8 us since, see the
+later section), which ends each window a
 tenth of a carrier period after the bridge's rising edges (windows whose
 ends fall within 50 ns of a bridge edge read up to 0.6 mV off, because the
 correction reads C1 while the virtual grounds step), and a window now stops

@@ -128,7 +128,7 @@ and CI record. Its findings and what became of them:
        stays at 1e-4, because 1e-3 read its rail excursions and switch
        voltages low. The extracted integrator is simulated with its fingers
        merged back (1.45 times faster), and trim windows are 5 carrier
-       periods from 3.4 us, each read as a pair half a stream period apart
+       periods from 3.4 us (1.8 us since E1), each read as a pair half a stream period apart
        with the charge on C1 taken off. The clean-clone CI run of 2026-12-23
        at 08:01 took 40 minutes, its longest run 14.4 minutes.
      - doc/ci_time.rst: rate, each run, CI wall time
@@ -210,7 +210,8 @@ and CI record. Its findings and what became of them:
        scatter of sliding windows from 0.60 to 0.03 mV. With the scatter
        gone, a window at tt read +0.85 mV at the 5 ns step against +0.45 mV
        at reltol 1e-6, and +0.39 mV at a 1 ns step, which the trim bench
-       takes. Each window is now read as a pair half a stream period apart,
+       took (since E1 a 2 ns step, which read nearer reltol 1e-5 on samples
+       1 and 2). Each window is now read as a pair half a stream period apart,
        which balances the stream's partial cycles, so it can be 5 carrier
        periods long. In sample 1 on the present design every window agrees
        with reltol 1e-5 within 0.16 mV.
