@@ -677,3 +677,12 @@ above the aim of 30 minutes. What is left past the aim is mostly the order:
 the tones take about ten minutes on their own at the end, and the model
 fault, which runs the block simulations of the patched integrator at every
 corner after all rows, about five.
+
+A second clean-clone run of the same design, at 00:23 (commit a6e73a7, which
+changes only README and doc/ after e78fe9b), took 2690 s (44.8 minutes) and
+exited 0 with the same verdicts: SIGNOFF PASS for dabtrim (spec check
+2384 s, faults 279 s), the crossing and the integrator. The dc runs took 14.8
+to 18.5 minutes and the crossing's fullscale run 19.9 minutes, the longest.
+The same work took 6 % longer than at 23:15 on the same machine with nothing
+else running, which leaves it just inside the 45 minutes; the margin is
+thin, and the aim of 30 minutes stays open.

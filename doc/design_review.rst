@@ -246,8 +246,9 @@ whole-macro runs at tt. Its findings and what became of them so far:
        with the MIM bank gone the analog rails rang on their pins; the bank's
        n-well now ties to the substrate (VSSA). The clean-clone CI run of
        2026-12-23 at 23:15 took 42.3 minutes on eight cores with every model
-       and engine bench in, its longest run 18.6 minutes (doc/ci_time.rst).
-       Open: the aim of 30 minutes.
+       and engine bench in, its longest run 18.6 minutes, and a second run
+       of the same design 44.8 minutes (doc/ci_time.rst). Open: the aim of
+       30 minutes, and the thin margin to 45.
      - doc/ci_time.rst; ``tests/test_merge.py``, ``tests/test_shared.py``
    * - E2
      - The bridge's clamps are Schottky diodes, outside the specification's

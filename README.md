@@ -239,8 +239,9 @@ ff_wcs_cold crossing, is met there and held in CI by
 resistors and cap_cmim capacitors (with the kit's cparasitic wire loads),
 which `tests/test_devices.py` checks.
 
-CI took 42.3 minutes on eight cores, inside the 45 minutes that it may take
-but above the aim of 30 minutes. signoff starts the runs in the order of the
+CI took 42.3 minutes on eight cores, and 44.8 minutes in a second
+clean-clone run of the same design, inside the 45 minutes that it may take
+by a thin margin and above the aim of 30 minutes. signoff starts the runs in the order of the
 specification's rows, so the four tone runs start after everything before
 them and end the run (doc/ci_time.rst).
 
