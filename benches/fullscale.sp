@@ -1,10 +1,10 @@
 dabtrim fullscale: comparator pulses at 90% of full scale
 .include packaged_loop.inc
 * Trapezoidal steps ring on the comparator's blanking latch while its hold passes mid-rail:
-* at the ff_wcs_cold crossing the latch flipped for 1.1 ns, at trtol 50 and at trtol 7 alike
-* once the bridge's gates were parked (design notes), a second pulse that gear removes.
-* Under gear, trtol 20 read the switch peak 2.7 mV and trtol 50 5.5 mV below trtol 7 at
-* ff_wcs_cold, in 0.72 and 0.5 of the CPU time, so the bench keeps trtol 7.
+* at the ff_wcs_cold crossing the latch flipped, at trtol 50 on the bridge with clamps and at
+* trtol 7 once the bridge's gates were parked (1.1 ns, design notes), a second pulse that gear
+* removes. Under gear, trtol 20 read the switch peak 2.7 mV and trtol 50 5.5 mV below trtol 7
+* at ff_wcs_cold; at tt they took 0.72 and 0.5 of its CPU time. The bench keeps trtol 7.
 .options method=gear trtol=7
 .include trim_pins.inc
 .include ../build/streams/fullscale.inc
