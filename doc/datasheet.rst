@@ -53,22 +53,32 @@ Pins
      - 0.9 V DAC reference
    * - DIN
      - input
-     - 1-bit stream at 20.48 MHz, NRZ; a density above 0.5 drives OUTP above OUTM
+     - 1-bit stream at 20.48 MHz, NRZ, swinging from VSSA to VDDA; a density above 0.5 drives OUTP above OUTM. A high level away from VDDA moves the output offset, so the offset figures hold only with DIN on the macro's rail
    * - SQW
      - input
-     - 625 kHz square wave, 50 % duty, logic level, locked to the stream clock (32.768 clock cycles a period)
+     - 625 kHz square wave, 50 % duty, swinging from VSSA to VDDA, locked to the stream clock (32.768 clock cycles a period)
    * - TRIM5 to TRIM0
      - input
-     - trim code; 32 gives no correction, and a larger code moves OUTP - OUTM up by about 1.25 mV a code
+     - trim code, swinging from VSSA to VDDA; 32 gives no correction, and a larger code moves OUTP - OUTM up by about 1.25 mV a code
    * - OUTP, OUTM
      - output
      - half-bridge outputs, to the LC filter and load
    * - SENSP, SENSM
      - output
-     - logic-level copies of the half-bridge states, for the trim engine
+     - copies of the half-bridge states from VSSA to VDDA, for the trim engine
+
+Every logic input drives inverters on VDDA inside the macro, and a high
+level below VDDA leaves their PMOS partly on. On DIN a high level away from
+VDDA, on either side, moves the input DAC's average output, and the bridge
+follows. In the split-rail run of 2026-12-22 (``make split-rail``, tt at
+0 C, code 32, no mismatch, schematic) the DAC nodes' average difference
+moved by +2.8 mV with VDDA 0.22 V below DIN's high level and by -3.8 mV with
+VDDA 0.22 V above it. With DIN from a separate 1.2 V logic domain and VDDA
+at 1.1 V, the offset after trim fails its limit of 2 mV.
 
 The trim engine (``rtl/trim_engine.sv``) sits in the host's digital domain,
-clocked by the stream clock.
+clocked by the stream clock. That domain must run from the macro's VDDA, or
+the engine's din and trim outputs must be level-shifted to VDDA.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +145,14 @@ Operating conditions
    * - VREF (V)
      -
      - 0.9
+     -
+   * - Logic input low level, DIN, SQW and TRIM5 to TRIM0 (V)
+     -
+     - VSSA
+     -
+   * - Logic input high level, DIN, SQW and TRIM5 to TRIM0 (V)
+     -
+     - VDDA
      -
    * - Stream clock (MHz)
      -

@@ -238,9 +238,8 @@ DAC nodes follow DIN's level against VDDA
    below it, and the bridge followed. We have not traced it inside the DAC.
    The likely path is the first inverters of the two stream phases running
    partly on, with the transmission-gate phase passing that slower edge on
-   while the two-inverter phase restores it. DIN must swing
-   from VSSA to VDDA, as it does from the trim engine and from a stream
-   source on the same supply.
+   while the two-inverter phase restores it. The datasheet's levels for the
+   logic inputs follow from this run.
 
 Bridge layout
    The bridge is not drawn yet. Its low-side NMOS switches go in a p+ ring

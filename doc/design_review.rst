@@ -311,3 +311,20 @@ whole-macro runs at tt. Its findings and what became of them so far:
      - dc bench at every corner, its gain_settling_pct figure;
        doc/ci_time.rst (DC windows); ``tests/test_fullloop.py``
 
+A whole-macro run with DIN from a logic domain of its own gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 35 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With DIN from its own 1.2 V domain and VDDA at 1.1 V, the trimmed
+       offset misses its limit.
+     - medium
+     - The datasheet requires every logic input to swing from VSSA to VDDA.
+     - ``make split-rail`` shows the shift
