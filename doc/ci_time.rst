@@ -9,8 +9,8 @@ integrator and its layout fault) and ``signoff/crossing.toml`` (the fullscale
 bench at the ff_wcs_cold crossing) run beside ``signoff/dabtrim.toml``, whose
 last runs leave cores idle. Almost all of the time goes into the whole-macro
 transients of ``signoff/dabtrim.toml``, so their simulation rate sets the
-budget. The latest clean-clone run, of 2026-12-23 at 23:15, took 42.3
-minutes (the last section).
+budget. The latest clean-clone run, of 2026-12-24 at 16:28, took 50.3
+minutes (the last section), over the 45 minutes that CI may take.
 
 Simulation rate
 ---------------
@@ -686,3 +686,72 @@ to 18.5 minutes and the crossing's fullscale run 19.9 minutes, the longest.
 The same work took 6 % longer than at 23:15 on the same machine with nothing
 else running, which leaves it just inside the 45 minutes; the margin is
 thin, and the aim of 30 minutes stays open.
+
+Clean-clone CI run of 2026-12-24
+--------------------------------
+
+The clean-clone CI run of 2026-12-24 at 16:28 (commit 7a5a4c2, whose circuits,
+benches and configurations are those of e78fe9b but for a comment) ran ``.ci/run`` with an
+empty HOME on an eight-core AMD EPYC host with nothing else running. It
+exited 0 after 3028 s, of which ``make test`` took 3018 s (50.3 minutes):
+215 unit tests passed, SIGNOFF PASS for dabtrim (25 of 25 rows, 3 of 3
+faults, spec check 2613 s and faults 372 s), for the crossing (spec check
+1283 s) and for the integrator. Every row read as in the run of 23:15 to
+the digits that the README gives.
+
+The whole run took about 20,300 CPU-seconds (338 CPU-minutes), read from
+/proc/stat over the run on a host booted four minutes before it. The
+``time`` of ``.ci/run`` counts only 4231 s, because signoff's runs leave the
+process tree of ``.ci/run``. Up to about 25 simulations ran at once in the
+first ten minutes, while the eight trim samples forked their windows beside
+the dc runs and the crossing.
+
+The host's rate was taken just after the run: eight 10 us runs of the dc
+deck from its settled start at tt, started together on the eight cores and
+run through ``dabtrim.session`` in 2 us segments, took 61 to 72 s each and
+523 CPU-seconds together, 9.2 us a CPU minute. Plain ngspice stopped on a
+timestep too small at 1.87 us on the same deck, so this figure is not taken
+the same way as the 70 s of 2026-12-23 at 20:43 above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - Wall time
+   * - dc, four corners
+     - 0
+     - 14.1 to 20.3
+   * - trim samples 1 to 4, 5 to 8
+     - 0, 10.3 to 10.7
+     - 10.0 to 10.8
+   * - idle
+     - 14.1
+     - 10.7
+   * - power, four corners
+     - 16.5 to 20.3
+     - 6.1 to 9.5
+   * - fullscale, four corners
+     - 20.4 to 24.8
+     - 7.7 to 9.3
+   * - model_thd, four corners
+     - 24.9 to 28.3
+     - 3.2 to 4.0
+   * - agreement, four corners
+     - 29.0 to 29.7
+     - 0.1 to 1.5
+   * - tone, four corners
+     - 29.8 to 30.2
+     - 10.5 to 13.2
+   * - integrator, four corners; engine_flow
+     - 31.3 to 34.2
+     - 2.4 to 3.3
+   * - fullscale at ff_wcs_cold (signoff/crossing.toml)
+     - 0
+     - 21.3
+
+Every bench took 10 to 30 % longer than at 23:15. The run missed the 45
+minutes that CI may take, and two single runs took over 20 minutes: the
+crossing's fullscale run (21.3 minutes, against a ``minutes`` of 30) and dc
+at fast_cold (20.3 minutes, against 40). Neither ``minutes`` is three times
+its run time. These stay open.

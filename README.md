@@ -239,11 +239,14 @@ ff_wcs_cold crossing, is met there and held in CI by
 resistors and cap_cmim capacitors (with the kit's cparasitic wire loads),
 which `tests/test_devices.py` checks.
 
-CI took 42.3 minutes on eight cores, and 44.8 minutes in a second
-clean-clone run of the same design, inside the 45 minutes that it may take
-by a thin margin and above the aim of 30 minutes. signoff starts the runs in the order of the
-specification's rows, so the four tone runs start after everything before
-them and end the run (doc/ci_time.rst).
+CI took 42.3 minutes on eight cores on 2026-12-23 and 50.3 minutes in a
+clean-clone run of the same design on 2026-12-24, which misses the 45
+minutes that it may take. In that run the crossing's fullscale run took
+21.3 minutes and dc at fast_cold 20.3 minutes, both over the 20 minutes
+that a single run may take, and neither bench's `minutes` is three times
+its run time (doc/ci_time.rst, with the host's rate and the run's CPU
+time). signoff starts the runs in the order of the specification's rows, so
+the four tone runs start after everything before them and end the run.
 
 `signoff run signoff/integrator.toml --release` ended SIGNOFF PASS on
 2026-12-23 at 14:50. `--release` was not run on `signoff/dabtrim.toml`,
