@@ -750,7 +750,8 @@ the same way as the 70 s of 2026-12-23 at 20:43 above.
      - 0
      - 21.3
 
-The whole-macro runs took 11 to 24 % longer than at 23:15 and model_thd
+The whole-macro runs took 9 to 24 % longer than at 23:15 (the ends of each
+range against the same ends) and model_thd
 28 % longer. The run missed the 45
 minutes that CI may take, and two single runs took over 20 minutes: the
 crossing's fullscale run (21.3 minutes, against a ``minutes`` of 30) and dc
