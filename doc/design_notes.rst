@@ -372,6 +372,20 @@ No operating point in the integrator bench
    0.1 V or the supply current leaves 10 to 1000 uA, so a false operating
    point gives no figure.
 
+NMOS far from substrate ties in the drawn integrator
+   The layout script put substrate ties only between the devices of an
+   NMOS row, so the L = 10 um devices 42 and 73 um wide kept N+ 28 to 30 um
+   from the nearest tie, past the 20 um of the kit's latch-up rule
+   LU.b, in six places; the DRC that signoff runs did not report them. An
+   NMOS wider than twice the 12 um tie spacing now carries a p+ strip on
+   VSSA under its gate strap, and a row of substrate ties also ends in one.
+   Measured on the GDS by widening the ties in the rule's own 0.5 um steps,
+   every N+ now lies within 12 um of a tie. The integrator grew from
+   323.5 x 750.4 um to 325.5 x 756.9 um, and vg_bridge_charge on the
+   extracted integrator at tt read 0.945 fC (make bench BENCH=integrator
+   CORNER=tt, 2026-12-25) against 0.96 fC in the CI run of 2026-12-23 at
+   23:15.
+
 
 Model and trim engine
 ---------------------

@@ -193,6 +193,7 @@ def mos(kit, name, model, nets, width, length, fingers):
     kind = "nmos" if "nmos" in model else "pmos"
     cell = kit.cell(kit.ask(kind, w=width, l=length, ng=fingers))
     part = Part(name, cell)
+    part.kind = kind
     part.well = bulk if kind == "pmos" else None
     stripes, gates = boxes(cell, METAL1), boxes(cell, GATPOLY)
 
@@ -232,6 +233,23 @@ def tap(kit, name, net, well):
                 part.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     part.pin(net, 0.5, 0.5, True)
     return part
+
+
+def substrate_strip(part):
+    """A p+ substrate tie on VSSA under the gate strap, as wide as the device, joined down to the channel.
+
+    Its Activ sits 0.36 um below the strap's poly and its pSD 0.86 um below the device's N+ (Gat.d and
+    pSD.d ask 0.07 and 0.18); a contact every 0.4 um keeps all of its Activ within the 6 um of LU.d1."""
+    (x0, _), (x1, _) = part.cell.bounding_box()
+    x0, x1 = snap(x0), snap(x1)
+    part.box(PSD, x0, -1.86, x1, -0.86)
+    for layer in (ACTIV, SUBSTRATE):
+        part.box(layer, x0 + 0.2, -1.66, x1 - 0.2, -1.06)
+    part.box(METAL1, x0 + 0.25, -1.61, x1 - 0.25, -1.11)
+    for k in range(int((x1 - x0 - 0.9) / 0.4) + 1):
+        x = snap(x0 + 0.45 + 0.4 * k)
+        part.box(CONT, x - 0.08, -1.44, x + 0.08, -1.28)
+    part.pin("VSSA", snap(x1 - 0.6), -1.36, False)
 
 
 def resistor(kit, name, nets, width, length, bends):
@@ -356,9 +374,17 @@ class Floorplan:
                    microns(sizes["w"]) / units, microns(sizes["l"]), max(1, int(sizes.get("ng", "1")) // units))
 
     def row(self, parts, taps=None):
-        """taps: None, 'p' for substrate ties or 'n' for well ties among the parts."""
+        """taps: None, 'p' for substrate ties or 'n' for well ties among the parts.
+
+        A tie stands before any part that starts more than TAP_EVERY after the last tie, and a substrate
+        tie also at the row's end, so a part up to 2 TAP_EVERY wide keeps all its N+ within the 20 um
+        that the kit allows from a substrate tie (LU.b). A wider NMOS carries a substrate strip of its own."""
         placed, cursor, since, well, group = [], 0.0, None, None, 0
         for part in parts:
+            if taps == "p" and getattr(part, "kind", None) == "nmos":
+                (x0, _), (x1, _) = part.cell.bounding_box()
+                if x1 - x0 > 2 * TAP_EVERY:
+                    substrate_strip(part)
             if taps == "n" and well is not None and part.well != well:
                 group += 1
             if taps and (since is None or cursor - since > TAP_EVERY or (taps == "n" and part.well != well)):
@@ -374,6 +400,10 @@ class Floorplan:
             part.group = group
             placed.append(part)
             cursor += part.width() + DEVICE_GAP
+        if taps == "p" and cursor - since > TAP_EVERY:
+            tie = tap(self.kit, f"tap.{len(self.rows)}.{len(placed)}", "VSSA", False)
+            tie.x, tie.group = cursor, group
+            placed.append(tie)
         self.rows.append(placed)
 
     def build(self, library, name):

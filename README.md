@@ -222,7 +222,7 @@ hold ramps its supply from 1.2 V.
 
 ## Area
 
-The drawn first integrator covers 0.243 mm2 on its GDS. The other blocks
+The drawn first integrator covers 0.246 mm2 on its GDS. The other blocks
 are not drawn yet and are given by their devices' footprints (`make area`,
 doc/area.rst): bridge 0.107 mm2 (switches, drivers and the 800 pF PMOS bank
 on VDDP), carrier integrator 0.022, trim DAC 0.007, master bias 0.006,
