@@ -9,8 +9,9 @@ integrator and its layout fault) and ``signoff/crossing.toml`` (the fullscale
 bench at the ff_wcs_cold crossing) run beside ``signoff/dabtrim.toml``, whose
 last runs leave cores idle. Almost all of the time goes into the whole-macro
 transients of ``signoff/dabtrim.toml``, so their simulation rate sets the
-budget. The latest clean-clone run, of 2026-12-24 at 16:28, took 50.3
-minutes (the last section), over the 45 minutes that CI may take.
+budget. The latest clean-clone run, of 2026-12-25 at 08:34, took 43.4
+minutes (the last section), inside the 45 minutes that CI may take; the run
+of 2026-12-24 at 16:28 took 50.3.
 
 Simulation rate
 ---------------
@@ -757,3 +758,70 @@ minutes that CI may take, and two single runs took over 20 minutes: the
 crossing's fullscale run (21.3 minutes, against a ``minutes`` of 30) and dc
 at fast_cold (20.3 minutes, against 40). Neither ``minutes`` is three times
 its run time. These stay open.
+
+Clean-clone CI run of 2026-12-25
+--------------------------------
+
+The clean-clone CI run of 2026-12-25 at 08:34 (commit e6a6ad5, whose
+integrator layout carries substrate strips under its widest NMOS, so every
+whole-macro run simulates a new extraction) ran ``.ci/run`` with an empty
+HOME on an eight-core AMD EPYC host booted half an hour before, with nothing
+else running. It exited 0 after 2604 s (43.4 minutes): 215 unit tests
+passed, SIGNOFF PASS for dabtrim (25 of 25 rows, 3 of 3 faults, spec check
+2271 s and faults 311 s), for the crossing (spec check 1016 s) and for the
+integrator. The figures are in the README and doc/characteristics.rst.
+
+The whole run took about 17,690 CPU-seconds (295 CPU-minutes), read from
+/proc/stat over the run. Thirty minutes in, the load average stood at 8.8,
+10.6 and 11.7 over one, five and fifteen minutes, so more simulations than
+cores ran at once in the first half of the run, while the trim samples
+forked their windows beside the dc runs and the crossing.
+
+The host's rate was taken just after the run, as on 2026-12-24: eight 10 us
+runs of this run's dc deck at tt through ``dabtrim.session`` in 2 us
+segments, started together, took 56 to 79 s each and about 497
+CPU-seconds together, 9.7 us a CPU minute against 9.2 on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - Wall time
+   * - dc, four corners
+     - 0
+     - 12.5 to 15.9
+   * - trim samples 1 to 4, 5 to 8
+     - 0, 8.5 to 9.1
+     - 8.4 to 9.1
+   * - idle
+     - 12.5
+     - 9.1
+   * - power, four corners
+     - 14.3 to 17.0
+     - 6.1 to 8.7
+   * - fullscale, four corners
+     - 17.1 to 21.5
+     - 7.9 to 9.0
+   * - model_thd, four corners
+     - 22.0 to 23.8
+     - 3.0 to 3.9
+   * - agreement, four corners
+     - 25.6 to 25.8
+     - 0.1 to 0.7
+   * - tone, four corners
+     - 25.9 to 26.5
+     - 10.0 to 11.3
+   * - integrator, four corners; engine_flow
+     - 26.9 to 29.6
+     - 2.3 to 2.8
+   * - fullscale at ff_wcs_cold (signoff/crossing.toml)
+     - 0
+     - 16.9
+
+Times are in minutes from the first run's start, read from the run
+folders' file times. No single run took 20 minutes. The crossing's
+fullscale run (16.9 minutes against a ``minutes`` of 30) and dc at
+fast_cold (15.9 against 40) still have no ``minutes`` of three times their
+run time, nor have power and fullscale (30) and split_rail (40); these stay
+open.

@@ -119,7 +119,7 @@ the limits that the design holds to rather than measured breakdowns.
      - Note
    * - Bridge switch drain-source and drain-gate voltage
      - 1.8 V
-     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output past its rail. Each switch gate then rests just below threshold, so the switch pulled past its rail conducts in reverse through its channel and the off switch sees at most 1.57 V at 1.32 V over the four corners and 1.58 V at the ff_wcs_cold crossing in the power and fullscale runs of the clean-clone CI run of 2026-12-23 at 23:15, extracted integrator with the other blocks from their schematics (rows switch_voltage and switch_voltage_fullscale).
+     - 10 % below the lowest drain breakdown of the core devices, the NMOS BVDSS of 2.0 V at L = 0.13 um (SG13G2 Process Specification, section 2.1 NMOS). In the dead time the inductor current takes an output past its rail. Each switch gate then rests just below threshold, so the switch pulled past its rail conducts in reverse through its channel and the off switch sees at most 1.57 V at 1.32 V over the four corners and 1.58 V at the ff_wcs_cold crossing in the power and fullscale runs of the clean-clone CI run of 2026-12-25 at 08:34, extracted integrator with the other blocks from their schematics (rows switch_voltage and switch_voltage_fullscale).
    * - VDDA, VDDP
      - 1.32 V
      - the top of the operating range, the highest supply simulated

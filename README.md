@@ -34,8 +34,8 @@ application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-23 at 23:15 (`.ci/run`
-with an empty HOME, commit e78fe9b, 42.3 minutes on eight cores, see
+Figures come from the clean-clone CI run of 2026-12-25 at 08:34 (`.ci/run`
+with an empty HOME, commit e6a6ad5, 43.4 minutes on eight cores, see
 doc/ci_time.rst). It ended SIGNOFF PASS for dabtrim (every row of the
 specification and the three planted faults), for the ff_wcs_cold crossing
 and for the drawn integrator. Every whole-macro figure simulates the
@@ -52,20 +52,20 @@ minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_error (%) | at most 3 | 0.53 | 0.48 | 0.57 | 0.52 | extracted integrator | met |
-| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.37 worst | | | | extracted integrator, code from the engine RTL | met |
-| offset_untrimmed (mV) | reported | 0.06 to 1.90 | | | | extracted integrator | |
-| idle_current (uA) | at most 500 | 318 | | | | extracted integrator | met |
-| efficiency (%) at 8 mW | at least 75 (stretch 85) | 89.4 | 89.6 | 88.7 | 89.1 | extracted integrator, 1 nH pins | met |
+| gain_error (%) | at most 3 | 0.54 | 0.49 | 0.57 | 0.52 | extracted integrator | met |
+| offset_trimmed (mV, 8 samples at tt) | at most 2 | 1.33 worst | | | | extracted integrator, code from the engine RTL | met |
+| offset_untrimmed (mV) | reported | 0.21 to 2.33 | | | | extracted integrator | |
+| idle_current (uA) | at most 500 | 318.5 | | | | extracted integrator | met |
+| efficiency (%) at 8 mW | at least 75 (stretch 85) | 89.4 | 89.5 | 88.6 | 89.0 | extracted integrator, 1 nH pins | met |
 | one_pulse_per_period | exactly 1 | 1 | 1 | 1 | 1 | extracted integrator, 1 nH pins; also 1 at the ff_wcs_cold crossing | met |
-| switch_voltage (V) | at most 1.8 | 1.44 | 1.32 | 1.36 | 1.52 | extracted integrator, 1 nH pins | met |
+| switch_voltage (V) | at most 1.8 | 1.44 | 1.32 | 1.35 | 1.52 | extracted integrator, 1 nH pins | met |
 | switch_voltage_fullscale (V) | at most 1.8 | 1.48 | 1.33 | 1.37 | 1.57 | extracted integrator, 1 nH pins; 1.58 at the ff_wcs_cold crossing | met |
-| thd (dB, 1 kHz, -3 dBFS) | at most -60 (stretch -70) | -79.47 | -76.20 | -75.51 | -81.93 | model | met |
-| model_agreement (% of 0.9 V) | at most 1 | 0.222 | 0.113 | 0.198 | 0.236 | model against extracted integrator | met |
-| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.86 | | | | extracted integrator | met |
-| function, 6.25 kHz tone error (%) | at most 5 | 0.86 | 1.25 | 1.26 | 0.62 | extracted integrator | met |
-| dc_overshoot (%) | at most 25 | 12.7 | 14.3 | 15.8 | 17.2 | extracted integrator | met |
-| vg_bridge_charge (fC) | at most 3 | 0.96 | 1.33 | 0.53 | 1.07 | extracted integrator | met |
+| thd (dB, 1 kHz, -3 dBFS) | at most -60 (stretch -70) | -79.47 | -76.18 | -75.50 | -81.92 | model | met |
+| model_agreement (% of 0.9 V) | at most 1 | 0.219 | 0.111 | 0.193 | 0.239 | model against extracted integrator | met |
+| function_tt, 6.25 kHz tone error (%) | at most 3 | 0.84 | | | | extracted integrator | met |
+| function, 6.25 kHz tone error (%) | at most 5 | 0.84 | 1.22 | 1.27 | 0.65 | extracted integrator | met |
+| dc_overshoot (%) | at most 25 | 13.2 | 15.1 | 15.2 | 15.8 | extracted integrator | met |
+| vg_bridge_charge (fC) | at most 3 | 0.94 | 1.37 | 0.51 | 1.06 | extracted integrator | met |
 | noise (uVrms at the load) | at most 60 | 30.3 | 30.3 | 35.5 | 26.7 | schematic | met |
 | noise_drawn (uVrms, integrator alone) | at most 60 | 26.1, 23.4 to 29.8 over the corners | | | | extracted integrator | met |
 | ota1_stability (deg) | at least 45 | 88.6 | 90.3 | 86.2 | 90.8 | schematic | met |
@@ -80,14 +80,14 @@ minimum, typical and maximum.
 | engine_route (violations) | 0 | 0 | | | | routed engine | met |
 
 The power and fullscale runs also print each rail's worst excursion from its
-pin: VDDP 3.5 to 5.7 %, VDDA 0.23 to 0.38 % and VREF 0.51 to 0.75 % over the
+pin: VDDP 3.5 to 5.7 %, VDDA 0.25 to 0.39 % and VREF 0.53 to 0.76 % over the
 corners, inside the 10 % that the bank is sized for.
 
 noise_drawn is from `signoff run signoff/integrator.toml` of the same run,
 which also holds the drawn integrator to zero DRC errors and an LVS match and
 catches the planted layout fault. In the trim bench each of the eight
 samples took its code from the engine's RTL, and the trimmed offsets sit
-within 1.37 mV of zero in every sample over supply and temperature.
+within 1.33 mV of zero in every sample over supply and temperature.
 vg_bridge_charge is the virtual-ground error charge per bridge edge of the
 first integrator; the sense delay that brings it under 3 fC on the drawn
 integrator is in doc/design_notes.rst. The crossing corners are in
@@ -239,15 +239,16 @@ ff_wcs_cold crossing, is met there and held in CI by
 resistors and cap_cmim capacitors (with the kit's cparasitic wire loads),
 which `tests/test_devices.py` checks.
 
-CI took 42.3 minutes on eight cores on 2026-12-23 and 50.3 minutes in a
-clean-clone run of the same design on 2026-12-24, which misses the 45
-minutes that it may take. In that run the crossing's fullscale run took
-21.3 minutes and dc at fast_cold 20.3 minutes, both over the 20 minutes
-that a single run may take, and neither bench's `minutes` is three times
-its run time (doc/ci_time.rst, with the host's rate and the run's CPU
-time). signoff starts the runs in the order of the specification's rows, so
-the four tone runs start after everything before them and end the run.
+CI took 43.4 minutes on eight cores in the clean-clone run of 2026-12-25,
+inside the 45 minutes that it may take, and 50.3 minutes on 2026-12-24,
+when the host's rate read 9.2 us a CPU minute against 9.7. In the run of
+2026-12-25 the longest single runs were the crossing's fullscale run (16.9
+minutes) and dc at fast_cold (15.9 minutes), and neither bench's `minutes`
+is three times its run time (doc/ci_time.rst, with the host's rate and the
+run's CPU time). signoff starts the runs in the order of the
+specification's rows, so the four tone runs start after everything before
+them and end the run.
 
 `signoff run signoff/integrator.toml --release` ended SIGNOFF PASS on
-2026-12-23 at 14:50. `--release` was not run on `signoff/dabtrim.toml`,
+2026-12-25 at 09:23, on commit e6a6ad5's layout. `--release` was not run on `signoff/dabtrim.toml`,
 because a whole run takes about 40 minutes.
