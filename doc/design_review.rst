@@ -328,3 +328,22 @@ A whole-macro run with DIN from a logic domain of its own gave one more case.
      - medium
      - The datasheet requires every logic input to swing from VSSA to VDDA.
      - ``make split-rail`` shows the shift
+
+A latch-up reading of the drawn integrator gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 35 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - N+ of the widest NMOS lay 28 to 30 um from a substrate tie, past the
+       20 um of LU.b, in six places; the DRC that signoff runs passed it.
+     - medium
+     - A p+ strip on VSSA under each NMOS wider than twice the tie spacing,
+       and a tie at the end of each NMOS row.
+     - Measured on the GDS once, on 2026-12-25; no CI check holds it
