@@ -378,7 +378,8 @@ NMOS far from substrate ties in the drawn integrator
    from the nearest tie, past the 20 um of the kit's latch-up rule
    LU.b, in six places; the DRC that signoff runs did not report them. An
    NMOS wider than twice the 12 um tie spacing now carries a p+ strip on
-   VSSA under its gate strap, and a row of substrate ties also ends in one.
+   VSSA under its gate strap, and a row of substrate ties that runs on 12 um
+   past its last tie ends in one.
    Measured on the GDS by widening the ties in the rule's own 0.5 um steps,
    every N+ now lies within 12 um of a tie. The integrator grew from
    323.5 x 750.4 um to 325.5 x 756.9 um, and vg_bridge_charge on the

@@ -345,5 +345,5 @@ A latch-up reading of the drawn integrator gave one more case.
        20 um of LU.b, in six places; the DRC that signoff runs passed it.
      - medium
      - A p+ strip on VSSA under each NMOS wider than twice the tie spacing,
-       and a tie at the end of each NMOS row.
+       and a tie at the end of an NMOS row that runs on 12 um past its last.
      - Measured on the GDS once, on 2026-12-25; no CI check holds it
