@@ -376,9 +376,10 @@ class Floorplan:
     def row(self, parts, taps=None):
         """taps: None, 'p' for substrate ties or 'n' for well ties among the parts.
 
-        A tie stands before any part that starts more than TAP_EVERY after the last tie, and a substrate
-        tie also at the row's end, so a part up to 2 TAP_EVERY wide keeps all its N+ within the 20 um
-        that the kit allows from a substrate tie (LU.b). A wider NMOS carries a substrate strip of its own."""
+        A tie stands before any part that starts more than TAP_EVERY after the last tie, and a row of
+        substrate ties that runs on more than TAP_EVERY past its last tie ends in one, so a part up to
+        2 TAP_EVERY wide keeps all its N+ within the 20 um that the kit allows from a substrate tie
+        (LU.b). A wider NMOS carries a substrate strip of its own."""
         placed, cursor, since, well, group = [], 0.0, None, None, 0
         for part in parts:
             if taps == "p" and getattr(part, "kind", None) == "nmos":
