@@ -65,7 +65,7 @@ Pins
      - half-bridge outputs, to the LC filter and load
    * - SENSP, SENSM
      - output
-     - copies of the half-bridge states from VSSA to VDDA, for the trim engine
+     - copies of the drives that turn the OUTP and OUTM high-side switches on, from VSSA to VDDA, for the trim engine
 
 Every logic input drives inverters on VDDA inside the macro, and a high
 level below VDDA leaves their PMOS partly on. On DIN a high level away from
@@ -262,14 +262,25 @@ trim bench and the tester measure each sample's offset and DAC step on the
 transistor netlist (codes 16 and 48), run the engine's RTL against the
 model's trim view set to them, and measure the selected code on transistors
 again. ``make tester`` does this for 32 mismatch samples at tt
-(``tester/procedure.py``). The spread below was run on the earlier bridge
-with Schottky clamps and was not run again on the present one.
+(``tester/procedure.py``). The trim view puts the null of SENSP against
+SENSM exactly at zero output, so the offset_trimmed figures and the offsets
+below leave out where that null sits on transistors. The spread below was
+run on the earlier bridge with Schottky clamps and was not run again on the
+present one.
 
 .. include:: tester_spread.rst
 
 .. image:: trim_codes.png
 
 The stream clock and the carrier are locked at 32.768 cycles a period, so the
-engine's count moves in steps of 4. The residual after trim is therefore up
-to half an LSB (0.65 mV) plus 0.59 mV of count error, before the drift over
-supply and temperature.
+engine's count moves in steps of 4. Measured from the null of SENSP against
+SENSM, the residual after trim is therefore up to half an LSB (0.65 mV) plus
+0.59 mV of count error, before the drift over supply and temperature.
+
+That null is not zero output. SENSP and SENSM follow the high-side gate
+drives, not OUTP - OUTM, and on transistors their null sits above zero
+output, so the output offset after the engine's own search can exceed the
+sum above. It did on a mismatch sample at 27 C and 1.2 V, with the engine's
+search run against that sample's own transistor sense outputs: that case
+fails the sum. No bench of the project finds the null of the transistor
+sense outputs, so no figure in this datasheet gives that term.

@@ -413,7 +413,10 @@ Engine count in steps of four
    temperature (0.6 mV), 1.84 mV against 2 mV. The engine's testbench runs
    at a carrier phase where the steps are 4 counts and accepts a count
    within 2 of the ideal one. Counting on both clock edges would halve the
-   step, but it is not what the engine is specified to do.
+   step, but it is not what the engine is specified to do. The budget
+   leaves out one term: the engine finds the null of SENSP against SENSM,
+   and on transistors that null sits above zero output (datasheet, Trim
+   procedure).
 
 Model step against the comparator delay
    The model's testbench stops when its step is longer than the comparator

@@ -347,3 +347,21 @@ A latch-up reading of the drawn integrator gave one more case.
      - A p+ strip on VSSA under each NMOS wider than twice the tie spacing,
        and a tie at the end of an NMOS row that runs on 12 um past its last.
      - Measured on the GDS once, on 2026-12-25; no CI check holds it
+
+A reading of the trim residual against the sense outputs gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 35 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The engine's own search left more output offset than the datasheet's
+       residual: SENSP and SENSM null above zero output.
+     - low
+     - Residual stated from that null; the term named.
+     - No bench finds that null
