@@ -825,3 +825,26 @@ fullscale run (16.9 minutes against a ``minutes`` of 30) and dc at
 fast_cold (15.9 against 40) still have no ``minutes`` of three times their
 run time, nor have power and fullscale (30) and split_rail (40); these stay
 open.
+
+Clean-clone CI run of 2026-12-25 at 12:41
+-----------------------------------------
+
+The clean-clone CI run of 2026-12-25 at 12:41 (commit 91e2a28, whose
+change from e6a6ad5 is in documents and one docstring only) ran
+``.ci/run`` with an empty HOME on the same eight-core host, with nothing
+else running. It exited 0 after 2538 s (42.3 minutes): 215 unit tests
+passed, SIGNOFF PASS for dabtrim (25 of 25 rows, 3 of 3 faults, spec check
+2240 s and faults 272 s), for the crossing (spec check 957 s) and for the
+integrator. The datasheet tables generated from its figures match those
+of the run at 08:34 in every figure. The whole run took about 17,280
+CPU-seconds (288 CPU-minutes), read from /proc/stat over the run.
+
+The host's rate was taken just after the run in the same way as at 08:34:
+eight 10 us runs of this run's dc deck at tt, started together, took 53 to
+59 s each and about 447 CPU-seconds together, 10.7 us a CPU minute.
+
+The longest runs, from the run folders' file times: dc at slow_cold 16.0
+minutes, the crossing's fullscale 15.9, dc at fast_cold 15.8, slow_hot
+13.9 and tt 12.6, tone 9.9 to 11.1. No single run took 20 minutes. The
+``minutes`` of three times the run time are still missing as listed
+above.

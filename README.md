@@ -239,13 +239,16 @@ ff_wcs_cold crossing, is met there and held in CI by
 resistors and cap_cmim capacitors (with the kit's cparasitic wire loads),
 which `tests/test_devices.py` checks.
 
-CI took 43.4 minutes on eight cores in the clean-clone run of 2026-12-25,
-inside the 45 minutes that it may take, and 50.3 minutes on 2026-12-24,
-when the host's rate read 9.2 us a CPU minute against 9.7. In the run of
-2026-12-25 the longest single runs were the crossing's fullscale run (16.9
-minutes) and dc at fast_cold (15.9 minutes), and neither bench's `minutes`
-is three times its run time (doc/ci_time.rst, with the host's rate and the
-run's CPU time). signoff starts the runs in the order of the
+CI took 43.4 minutes on eight cores in the clean-clone run of 2026-12-25
+at 08:34 and 42.3 minutes in the one at 12:41 (commit 91e2a28, documents
+changed only, every figure the same), inside the 45 minutes that it may
+take, and 50.3 minutes on 2026-12-24. The host's rate read 9.2 us a CPU
+minute on 2026-12-24, 9.7 after the run at 08:34 and 10.7 after the one at
+12:41. The longest single runs were the crossing's fullscale run (16.9
+minutes at 08:34, 15.9 at 12:41) and dc (15.9 minutes at fast_cold at
+08:34, 16.0 at slow_cold at 12:41), and neither bench's `minutes` is three
+times its run time (doc/ci_time.rst, with the host's rate and the run's CPU
+time). signoff starts the runs in the order of the
 specification's rows, so the four tone runs start after everything before
 them and end the run.
 
