@@ -240,8 +240,8 @@ resistors and cap_cmim capacitors (with the kit's cparasitic wire loads),
 which `tests/test_devices.py` checks.
 
 CI took 43.4 minutes on eight cores in the clean-clone run of 2026-12-25
-at 08:34 and 42.3 minutes in the one at 12:41 (commit 91e2a28, documents
-changed only, every figure the same), inside the 45 minutes that it may
+at 08:34 and 42.3 minutes in the one at 12:41 (commit 91e2a28, only
+documents and a docstring changed, every figure the same), inside the 45 minutes that it may
 take, and 50.3 minutes on 2026-12-24. The host's rate read 9.2 us a CPU
 minute on 2026-12-24, 9.7 after the run at 08:34 and 10.7 after the one at
 12:41. The longest single runs were the crossing's fullscale run (16.9
